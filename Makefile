@@ -1,0 +1,32 @@
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS := khuphase_bias khuphase_th khuphase_dac khuphase_comp
+BUILD := build
+
+# xschem exits 1 with no netlist when HOME has no .xschem folder
+XSCHEM := mkdir -p $$HOME/.xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	--tcl "set top_is_subckt 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/cells"
+
+COSIM := $(BUILD)/cosim/khuphase_ctrl_cosim.so
+
+.PHONY: all netlist cosim test sim clean
+
+all: netlist cosim
+
+netlist: $(CELLS:%=$(BUILD)/%.spice)
+
+$(BUILD)/%.spice: cells/%.sch $(wildcard cells/*.sym cells/*.sch)
+	@mkdir -p $(BUILD)
+	$(XSCHEM) -o $(CURDIR)/$(BUILD) -N $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
+
+cosim: $(COSIM)
+
+# vlnggen names the library after its first .v argument and works in the current folder
+$(COSIM): rtl/khuphase_ctrl_cosim.v rtl/khuphase_ctrl.sv
+	rm -rf $(BUILD)/cosim && mkdir -p $(BUILD)/cosim
+	cd $(BUILD)/cosim && ngspice -b -q vlnggen -- -Wno-fatal $(CURDIR)/rtl/khuphase_ctrl_cosim.v $(CURDIR)/rtl/khuphase_ctrl.sv > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
+	@test -f $@ || { cat $(BUILD)/cosim/vlnggen.log; echo "vlnggen made no $@"; exit 1; }
+
+clean:
+	rm -rf $(BUILD)
