@@ -28,5 +28,20 @@ $(COSIM): rtl/khuphase_ctrl_cosim.v rtl/khuphase_ctrl.sv
 	cd $(BUILD)/cosim && ngspice -b -q vlnggen -- -Wno-fatal $(CURDIR)/rtl/khuphase_ctrl_cosim.v $(CURDIR)/rtl/khuphase_ctrl.sv > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
 	@test -f $@ || { cat $(BUILD)/cosim/vlnggen.log; echo "vlnggen made no $@"; exit 1; }
 
+# control logic against ideal comparators, then every tcltest file
+test: $(BUILD)/tb/khuphase_ctrl_tb
+	$(BUILD)/tb/khuphase_ctrl_tb | tee $(BUILD)/tb/run.log
+	@grep -q '^BENCH PASS' $(BUILD)/tb/run.log
+	tclsh tests/all.tcl
+
+$(BUILD)/tb/khuphase_ctrl_tb: tb/khuphase_ctrl_tb.sv rtl/khuphase_ctrl.sv
+	@mkdir -p $(BUILD)/tb
+	verilator --binary --timing -Wno-fatal --Mdir $(BUILD)/tb/obj --top-module khuphase_ctrl_tb $^ -o ../khuphase_ctrl_tb > $(BUILD)/tb/build.log 2>&1 || { cat $(BUILD)/tb/build.log; exit 1; }
+
+# one conversion sequence at typical, with the codes it read
+sim: all
+	signoff sim signoff/khuphase.toml convert --corner tt
+	@grep -h '^codes' $(BUILD)/signoff/khuphase.sim.convert/spec/convert/*/post.log
+
 clean:
 	rm -rf $(BUILD)

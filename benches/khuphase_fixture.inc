@@ -2,12 +2,12 @@
 
 .include $ROOT/netlist/khuphase.spice
 
-.param tpd=150n period=83.333n
+.param tpd=150n period=83.333n tramp=100n
 
-* supply and bias
-vdd vdd 0 {vdd}
-ibias 0 ibias 1u
-rbias ibias 0 10meg
+* supply ramped from zero, so the run starts from a known state
+vdd vdd 0 pwl(0 0 {tramp} {vdd})
+iref 0 ibias 1u
+rref ibias 0 10meg
 
 * clock and power-down through 50 Ohm with 1 ns edges
 vclk clk_src 0 pulse(0 {vdd} {period/2} 1n 1n {period/2-1n} {period})

@@ -26,6 +26,8 @@ module khuphase_ctrl #(
   logic       rst_n;
   logic [4:0] wait_count;
   logic       running;
+  logic       starting;
+  logic       active;
   logic [3:0] cycle;
   logic [3:0] next_cycle;
 
@@ -52,14 +54,17 @@ module khuphase_ctrl #(
     end else begin
       if (!running) begin
         wait_count <= wait_count + 5'd1;
-        running    <= (wait_count == 5'(WAIT_CYCLES - 3));
+        running    <= starting;
       end
       cycle <= next_cycle;
     end
   end
 
+  assign starting = !running && wait_count == 5'(WAIT_CYCLES - 3);
+  assign active   = running || starting;
+
   always_comb begin
-    if (!running) next_cycle = (wait_count == 5'(WAIT_CYCLES - 3)) ? 4'd0 : 4'd11;
+    if (!running) next_cycle = starting ? 4'd0 : 4'd11;
     else next_cycle = (cycle == 4'd11) ? 4'd0 : cycle + 4'd1;
   end
 
@@ -113,15 +118,15 @@ module khuphase_ctrl #(
       d              <= '0;
       valid          <= 1'b0;
     end else begin
-      track     <= running && next_cycle <= 4'd3;
-      th_en     <= running && next_cycle <= 4'd7;
-      cmp_en    <= running && next_cycle >= 4'd4 && next_cycle <= 4'd7;
-      dac_smp   <= running && next_cycle <= 4'd4;
-      rst_early <= running && next_cycle <= 4'd3;
-      valid     <= running && next_cycle == 4'd8;
+      track     <= active && next_cycle <= 4'd3;
+      th_en     <= active && next_cycle <= 4'd7;
+      cmp_en    <= active && next_cycle >= 4'd4 && next_cycle <= 4'd7;
+      dac_smp   <= active && next_cycle <= 4'd4;
+      rst_early <= active && next_cycle <= 4'd3;
+      valid     <= active && next_cycle == 4'd8;
 
       strobe_en <= '0;
-      if (running && next_cycle == 4'd5) strobe_en <= 4'b1111;
+      if (active && next_cycle == 4'd5) strobe_en <= 4'b1111;
       if (running && (next_cycle == 4'd6 || next_cycle == 4'd7)) begin
         strobe_en[Q_DAC] <= (next_cycle == 4'd6) ? use_q_now : use_q;
         strobe_en[I_DAC] <= (next_cycle == 4'd6) ? !use_q_now : !use_q;

@@ -1,0 +1,151 @@
+#!/usr/bin/env tclsh
+# threshold phases of octant 0 on the reduced deck: both track-and-holds, bias, DAC_Q and its comparator
+
+set amplitude_vpp 0.6
+set window_deg 4.0
+set steps 8
+set ratios {0.2 0.4 0.7}
+
+# cross codes {E,D,C,B,A} of the positive ratios
+array set cross {0.2 00111 0.4 00011 0.7 00001}
+
+proc fail {message} {
+    puts stderr "agreement: $message"
+    exit 1
+}
+
+proc need_env {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {fail "$name is not set"}
+    return $::env($name)
+}
+
+# one conversion's first steps with the DAC held at +k; returns the comparator's decision
+proc decide {folder ratio degrees} {
+    global amplitude_vpp cross
+    set name [format "k%s_%.4f" [string map {. p} $ratio] $degrees]
+    set deck [file join $folder $name.sp]
+    set log [file join $folder $name.log]
+    set radians [expr {$degrees * acos(-1) / 180.0}]
+    set i_pin [expr {$amplitude_vpp / 4.0 * cos($radians)}]
+    set q_pin [expr {$amplitude_vpp / 4.0 * sin($radians)}]
+    set bits [split $cross($ratio) ""]
+
+    set stream [open $deck w]
+    puts $stream "* agreement trial, k = $ratio, phase $degrees deg"
+    puts $stream ".include \"[need_env SIGNOFF_HEADER]\""
+    puts $stream ".include \"[need_env SIGNOFF_NETLIST]\""
+    puts $stream "
+.param period=83.333n t0=1u
+vdd vdd 0 pwl(0 0 100n {vdd})
+ibias 0 ibias 1u
+rbias ibias 0 10meg
+
+vip ip_src 0 {1.2 + $i_pin}
+vin in_src 0 {1.2 - $i_pin}
+vqp qp_src 0 {1.2 + $q_pin}
+vqn qn_src 0 {1.2 - $q_pin}
+rip ip_src ip 10k
+rin in_src in 10k
+rqp qp_src qp 10k
+rqn qn_src qn 10k
+
+* control lines from R0 at t0, as the logic drives them
+vtrack track_src 0 pwl(0 0 {t0} 0 {t0+1n} {vdd} {t0+4*period} {vdd} {t0+4*period+1n} 0)
+vthen th_en_src 0 pwl(0 0 {t0} 0 {t0+1n} {vdd})
+vcmpen cmp_en_src 0 pwl(0 0 {t0+4*period} 0 {t0+4*period+1n} {vdd})
+vrst rst_src 0 pwl(0 0 {t0} 0 {t0+1n} {vdd} {t0+4.5*period} {vdd} {t0+4.5*period+1n} 0)
+vsmp smp_src 0 pwl(0 0 {t0} 0 {t0+1n} {vdd} {t0+5*period} {vdd} {t0+5*period+1n} 0)
+vstrobe strobe_src 0 pwl(0 0 {t0+5.5*period} 0 {t0+5.5*period+1n} {vdd} {t0+6*period} {vdd} {t0+6*period+1n} 0)
+rtrack track_src track 50
+rthen th_en_src th_en 50
+rcmpen cmp_en_src cmp_en 50
+rrst rst_src rst 50
+rsmp smp_src smp 50
+rstrobe strobe_src strobe 50"
+    foreach bit $bits index {4 3 2 1 0} {
+        set level [expr {$bit ? "{vdd}" : "0"}]
+        puts $stream "vx$index x$index 0 $level"
+    }
+    puts $stream "
+xbias vdd 0 ibias 0 vbn vbp vcm khuphase_bias
+xthi vdd 0 ip in track th_en vbn ihp ihn khuphase_th
+xthq vdd 0 qp qn track th_en vbn qhp qhn khuphase_th
+xdacq vdd 0 qhp qhn ihp ihn vcm rst smp x4 x3 x2 x1 x0 tqp tqn khuphase_dac
+xcomp vdd 0 tqp tqn strobe cmp_en vbp out khuphase_comp
+
+* the other DAC and the step-1 comparators load the held pairs
+xload_ihp ihp 0 sky130_fd_pr__cap_mim_m3_1 w=21 l=21
+xload_ihn ihn 0 sky130_fd_pr__cap_mim_m3_1 w=21 l=21
+xload_qhp qhp 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xload_qhn qhn 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+
+.control
+save v(out)
+tran 1n 1.55u
+meas tran decision find v(out) at=1.54u
+print decision
+.endc
+.end"
+    close $stream
+
+    if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
+        fail "ngspice failed on $deck: $message"
+    }
+    set text [read [set handle [open $log r]]]
+    close $handle
+    if {[regexp -line {^(Error|.*simulation\(s\) aborted|.*Timestep too small)} $text line]} {
+        fail "ngspice reported '$line' in $log"
+    }
+    if {![regexp -line {^decision\s*=\s*(\S+)} $text -> level] || ![string is double -strict $level]} {
+        fail "no decision in $log"
+    }
+    set supply [need_env SIGNOFF_VDD]
+    if {$level > 0.8 * $supply} {return 1}
+    if {$level < 0.2 * $supply} {return 0}
+    fail "the decision in $log is $level V, neither low nor high"
+}
+
+# k*I > Q holds below the threshold phase, so the comparator falls through it
+proc bisect {folder ratio} {
+    global window_deg steps
+    set ideal [expr {atan($ratio) * 180.0 / acos(-1)}]
+    set low [expr {$ideal - $window_deg}]
+    set high [expr {$ideal + $window_deg}]
+    if {[decide $folder $ratio $low] != 1 || [decide $folder $ratio $high] != 0} {
+        fail "k = $ratio: the threshold is not within $window_deg deg of [format %.3f $ideal] deg"
+    }
+    for {set step 0} {$step < $steps} {incr step} {
+        set middle [expr {($low + $high) / 2.0}]
+        if {[decide $folder $ratio $middle]} {set low $middle} else {set high $middle}
+    }
+    return [expr {($low + $high) / 2.0}]
+}
+
+if {[lindex $argv 0] eq "--ratio"} {
+    set ratio [lindex $argv 1]
+    set folder [file join [need_env SIGNOFF_DIR] k$ratio]
+    file mkdir $folder
+    puts [format %.4f [bisect $folder $ratio]]
+    exit 0
+}
+
+# the three thresholds in parallel processes
+set script [file normalize [info script]]
+set started [clock milliseconds]
+foreach ratio $ratios {
+    set pipe($ratio) [open "|tclsh $script --ratio $ratio 2>@1" r]
+}
+foreach ratio $ratios {
+    set output [string trim [read $pipe($ratio)]]
+    if {[catch {close $pipe($ratio)} message]} {
+        fail "k = $ratio: $output $message"
+    }
+    set found($ratio) [lindex [split $output \n] end]
+}
+foreach ratio $ratios {
+    set tag [string map {. ""} $ratio]
+    set ideal [expr {atan($ratio) * 180.0 / acos(-1)}]
+    puts "threshold_k${tag}_deg = $found($ratio)"
+    puts "threshold_k${tag}_shift_deg = [format %.4f [expr {$found($ratio) - $ideal}]]"
+}
+puts "bisection_seconds = [format %.1f [expr {([clock milliseconds] - $started) / 1000.0}]]"

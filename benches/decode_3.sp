@@ -1,0 +1,5 @@
+khuphase decode_3: bin centres 24 to 31
+
+.param first=24
+.include $ROOT/benches/decode.inc
+.end
