@@ -40,7 +40,7 @@ $(BUILD)/tb/khuphase_ctrl_tb: tb/khuphase_ctrl_tb.sv rtl/khuphase_ctrl.sv
 
 # one conversion sequence at typical, with the codes it read
 sim: all
-	signoff sim signoff/khuphase.toml convert --corner tt
+	signoff sim signoff/khuphase.toml convert --corner tt --samples 0
 	@grep -h '^codes' $(BUILD)/signoff/khuphase.sim.convert/spec/convert/*/post.log
 
 clean:

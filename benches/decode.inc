@@ -1,9 +1,9 @@
-* static bin-centre phases, codes first to first+7, one a conversion, 600 mVpp
+* static bin-centre phases, codes first to first+7, one a conversion, amplitude vid
+* (the including deck sets first and vid)
 
 .include $ROOT/benches/khuphase_fixture.inc
 
 * the phase steps 150 ns before each R0, so each sample is static
-.param vid=0.6
 bindex index 0 v = pwl(time, 0,0, 2975n,0, 2985n,1, 3975n,1, 3985n,2, 4975n,2, 4985n,3,
 + 5975n,3, 5985n,4, 6975n,4, 6985n,5, 7975n,5, 7985n,6, 8975n,6, 8985n,7, 1,7)
 rindex index 0 1meg

@@ -3,8 +3,8 @@ Design review
 
 The plan was reviewed before design work by working concrete cases through it by hand. Each finding below
 has its failing case, its severity, the fix now in the design, and the run or test that covers it. Runs
-named "signoff sim" are recorded with their figures in the recorded runs (``doc/runs.rst``, section of
-the same finding). CI runs every row of the sign-off configuration.
+named "recorded run" are in Recorded runs, under the section of the same number. CI runs every row of
+the sign-off configuration.
 
 .. list-table::
    :header-rows: 1
@@ -58,13 +58,13 @@ the same finding). CI runs every row of the sign-off configuration.
      - The follower sink is gated by the cell. The settling run showed that 5 uA with the planned
        follower still missed 0.4 mV in 35 ns, so the sink is 1 uA while tracking and 6 uA from R4 to
        R8 (the same average) with a W=40 L=0.5 follower and a 0.81 pF hold capacitor.
-     - th_settle at ss_cold, tt and ff_hot, 600 and 900 mVpp (recorded run R6).
+     - th_settle at every corner, 900 mVpp (the th_settle_900mvpp row in CI, and recorded run R6).
    * - R7
      - An overlap of two bottom-plate switches at R6 or R7 shorts IHP to IHN, 38 fC per ns at 0.38 V.
      - minor
      - Each DAC group has a steering cell whose switch can only turn on once the other two switches'
        gates are low, so every change is break before make.
-     - dac_ratio prints bbm_gap_ns, the smallest all-off gap over every change (recorded run R3/R7).
+     - dac_ratio prints bbm_gap_ns, the smallest all-off gap over every change (recorded run R3).
    * - R8
      - codes_right counted over all strobes lets a wrong first code or a spare VALID pass.
      - minor
@@ -124,5 +124,6 @@ Second review
        follower were resized (see R6) and now settle to 0.35 mV in 34.3 ns at ss_cold and 900 mVpp. The
        lowest follower output is 0.37 V at ss_cold, not 0.28 V. The model, when it is built, must take
        the held path's gain, compression and settling from runs at each corner from 300 to 900 mVpp.
-     - th_settle and th_track at 900 mVpp and every corner (recorded runs R1 and R6). A transistor
-       decode at 900 mVpp at every corner and the model's held-path inputs are on the pending list.
+     - The project's rows decode_900mvpp (octant 0 at 900 mVpp on transistors), th_settle_900mvpp and
+       th_low_900mvpp, at every corner in CI, and th_track (recorded run R1). The model's held-path
+       inputs are on the pending list until the model is built.
