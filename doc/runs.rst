@@ -125,7 +125,8 @@ R5 Whole-circuit run time
 
 Both runs were alone on the machine. The first circuit misses the plan's budget of 20 s a conversion at
 ss_cold (31.5 s). The whole sign-off run of the same day, with eight runs at a time on the machine, took
-1766 s for its specification check.
+1766 s for its specification check. The CI run of the same day on a clean clone took 1641 s in all, of
+which the specification check took 1606 s, against the aim of 30 minutes.
 
 R6 Follower settling after the R6 step, 900 mVpp
 ------------------------------------------------

@@ -31,7 +31,7 @@ After PD falls the control waits 24 cycles for the bias lines, then converts con
 
 ## Results
 
-Figures of the sign-off run of 2026-12-22 (`signoff run signoff/khuphase.toml`, SIGNOFF OPEN, the same configuration that CI runs). Transistor figures are from the schematic netlists of the leaf cells with junction areas and estimated wire loads, the control acting through `d_cosim`. No layout is drawn yet, so no figure is from an extracted layout.
+Figures of the CI run of 2026-12-22 on a clean clone (`.ci/run`, which ends with `signoff run signoff/khuphase.toml`: SIGNOFF OPEN, 1641 s in all). A local sign-off run of the same day gave the same figures. Transistor figures are from the schematic netlists of the leaf cells with junction areas and estimated wire loads, the control acting through `d_cosim`. No layout is drawn yet, so no figure is from an extracted layout.
 
 | row | limit | tt | ss_cold | ff_hot | from |
 |---|---|---|---|---|---|
