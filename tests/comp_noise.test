@@ -73,15 +73,16 @@ test nan-density {a density that is not a number fails} -body {
     list $status [string match "*not a number*" $output]
 } -result {1 1}
 
-test short-spectrum {a spectrum ending below the noise bandwidth fails} -body {
+# the spectrum ends at 50 MHz: past a 25 MHz band, short of a 100 MHz one
+test short-spectrum-narrow-band {a spectrum ending past the noise bandwidth is read} -body {
     lassign [measure comp_noise_short.txt comp_noise_narrow_log.txt] status output
-    list $status
-} -result 0
+    list $status [near [figure $output] 1.0 0.002]
+} -result {0 1}
 
 test truncated-spectrum {a spectrum that stops short of the band fails} -body {
     lassign [measure comp_noise_short.txt comp_noise_white_log.txt] status output
     list $status [string match "*short of the noise bandwidth*" $output]
-} -result {0 0}
+} -result {1 1}
 
 test missing-gm {a log without the pair gm fails} -body {
     lassign [measure comp_noise_white.txt comp_noise_nogm_log.txt] status output
