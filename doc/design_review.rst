@@ -76,7 +76,7 @@ the sign-off configuration.
      - At ss_cold the bias lines charge from 0.87 uA in about 430 ns against 458 ns to the first strobe.
      - minor
      - The control waits 24 cycles after PD falls before the first R0, and IBIAS enters a low-voltage
-       cascode (the pin sits at 0.59 to 0.70 V).
+       cascode (the pin sits at 0.64 V at tt in the power bench of the CI run of 2026-12-22).
      - startup row (wake bench) at every corner in CI.
    * - R10
      - function_mismatch needs about 80 decisions right in ten samples; with a 1.5 degree systematic stack

@@ -22,7 +22,7 @@ Each DAC samples its own channel from the track-and-hold followers and takes the
 | VDD, VSS | supply | 1.62 to 1.98 V |
 | IP, IN, QP, QN | input | differential I and Q, 1.2 V common mode, 300 to 900 mVpp differential |
 | CLK | input | 12 MHz, twelve cycles a conversion |
-| IBIAS | input | 1 uA into the pin, which sits at 0.59 to 0.70 V |
+| IBIAS | input | 1 uA into the pin, which sits at 0.64 V at tt (power bench of the CI run) |
 | PD | input | power-down, active high; every block and the bias are off, D and VALID low |
 | D[4:0] | output | phase code, 11.25 degrees a step, counter-clockwise from +I |
 | VALID | output | high for one cycle from R8 of each conversion |
@@ -69,9 +69,9 @@ Other tools: ngspice with `d_cosim`, xschem, Verilator, tclsh with tcltest, make
 
 | item | plan | design | reason |
 |---|---|---|---|
-| DAC unit | near 30 fF | 39.6 fF (4.3 um cap_mim_m3_1 square) | alpha 0.86 to 0.87 with the comparator's input capacitance |
-| follower sink | 2 uA tracking, 5 uA from R4 to R8 | 1 uA tracking, 6 uA from R4 to R8 | 0.4 mV within 35 ns after the R6 step at 900 mVpp, same average current |
-| follower | nfet_01v8_lvt W=20 L=1 | nfet_01v8_lvt W=40 L=0.5, 0.81 pF hold | same settling case |
+| DAC unit | near 30 fF | 39.6 fF (4.3 um cap_mim_m3_1 square) | alpha 0.861 to 0.870 over the corners with the comparator's input capacitance (recorded run R3) |
+| follower sink | 2 uA tracking, 5 uA from R4 to R8 | 1 uA tracking, 6 uA from R4 to R8 | 0.4 mV within 35 ns after the R6 step at 900 mVpp, same average current (recorded run R6) |
+| follower | nfet_01v8_lvt W=20 L=1 | nfet_01v8_lvt W=40 L=0.5, 0.81 pF hold | same settling case (recorded run R6) |
 
 ## Documents
 

@@ -6,4 +6,4 @@ In the first version of the control, TRACK of the first conversion after power-d
 
 ## Fix
 
-The sequencer is started one cycle early (the starting term), so every registered output takes its R0 value on the R0 edge. The step-1 cross code of DAC_Q (k = -1) is also set during the wait, ahead of the first sampling edge. In ngspice with PD falling at 150 ns, R0 of the first conversion is at 2125 ns, TRACK falls at 2459.5 ns and VALID rises at 2792.8 ns.
+The sequencer is started one cycle early (the starting term), so every registered output takes its R0 value on the R0 edge. The step-1 cross code of DAC_Q (k = -1) is also set during the wait, ahead of the first sampling edge. In the CI run of 2026-12-22 the first conversion decodes right in the convert and wake benches at every corner.

@@ -6,4 +6,4 @@ The first decode deck stepped the phase index on a grid that did not follow the 
 
 ## Fix
 
-The index now steps 150 ns before each R0 (2975 ns, then every microsecond), so each sample is static through its track window, and it is held at the last code to the end of the run. decode_1 at tt then gave codes_right = 8.
+The index now steps 150 ns before each R0 (2975 ns, then every microsecond), so each sample is static through its track window, and it is held at the last code to the end of the run. In the CI run of 2026-12-22 every decode bench gave codes_right = 8 at every corner.

@@ -6,4 +6,4 @@ The first power deck measured the supply with .meas cards while its .control sec
 
 ## Fix
 
-Every bench that saves selected nodes measures in its .control section (meas, let and echo) on the saved vectors, and reads the supply from v(vdd) instead of the parameter. The power run at tt then printed power_uw = 33.79.
+Every bench that saves selected nodes measures in its .control section (meas, let and echo) on the saved vectors, and reads the supply from v(vdd) instead of the parameter. The power bench of the CI run of 2026-12-22 printed power_uw = 33.79 at tt.
