@@ -1,6 +1,6 @@
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-CELLS := khuphase_bias khuphase_th khuphase_dac khuphase_comp
+CELLS := khuphase_bias khuphase_th khuphase_dac khuphase_dac_drive khuphase_comp
 BUILD := build
 
 # xschem exits 1 with no netlist when HOME has no .xschem folder
@@ -9,9 +9,9 @@ XSCHEM := mkdir -p $$HOME/.xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 
 COSIM := $(BUILD)/cosim/khuphase_ctrl_cosim.so
 
-.PHONY: all netlist cosim test sim clean
+.PHONY: all netlist cosim layout test sim clean
 
-all: netlist cosim
+all: netlist cosim layout
 
 netlist: $(CELLS:%=$(BUILD)/%.spice)
 
@@ -27,6 +27,13 @@ $(COSIM): rtl/khuphase_ctrl_cosim.v rtl/khuphase_ctrl.sv
 	rm -rf $(BUILD)/cosim && mkdir -p $(BUILD)/cosim
 	cd $(BUILD)/cosim && ngspice -b -q vlnggen -- -Wno-fatal $(CURDIR)/rtl/khuphase_ctrl_cosim.v $(CURDIR)/rtl/khuphase_ctrl.sv > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
 	@test -f $@ || { cat $(BUILD)/cosim/vlnggen.log; echo "vlnggen made no $@"; exit 1; }
+
+layout: $(BUILD)/layout/khuphase_dac.gds
+
+$(BUILD)/layout/khuphase_dac.gds: layout/khuphase_dac.tcl
+	rm -rf $(BUILD)/layout && mkdir -p $(BUILD)/layout
+	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $(CURDIR)/layout/khuphase_dac.tcl > magic.log 2>&1 < /dev/null || { cat magic.log; exit 1; }
+	@test -f $@ || { cat $(BUILD)/layout/magic.log; echo "magic wrote no $@"; exit 1; }
 
 # control logic against ideal comparators, then every tcltest file
 test: $(BUILD)/tb/khuphase_ctrl_tb

@@ -102,27 +102,6 @@ C {lab_pin.sym} 1080 -220 0 0 {name=l38 lab=be}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1140 -250 0 0 {name=C20 model=cap_mim_m3_1 W=4.3 L=4.3 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1140 -280 0 0 {name=l39 lab=TOP}
 C {lab_pin.sym} 1140 -220 0 0 {name=l40 lab=be}
-T {estimated wire loads} 1300 -360 0 0 0.3 0.3 {}
-T {bottom plate to substrate 1.3 fF and routing 0.7 fF a unit, 3 fF to the switches} 1300 -330 0 0 0.2 0.2 {}
-C {capa.sym} 1300 -250 0 0 {name=C21 m=1 value=9f}
-C {lab_pin.sym} 1300 -280 0 0 {name=l41 lab=ba}
-C {lab_pin.sym} 1300 -220 0 0 {name=l42 lab=VSS}
-C {capa.sym} 1360 -250 0 0 {name=C22 m=1 value=9f}
-C {lab_pin.sym} 1360 -280 0 0 {name=l43 lab=bb}
-C {lab_pin.sym} 1360 -220 0 0 {name=l44 lab=VSS}
-C {capa.sym} 1420 -250 0 0 {name=C23 m=1 value=7f}
-C {lab_pin.sym} 1420 -280 0 0 {name=l45 lab=bc}
-C {lab_pin.sym} 1420 -220 0 0 {name=l46 lab=VSS}
-C {capa.sym} 1480 -250 0 0 {name=C24 m=1 value=7f}
-C {lab_pin.sym} 1480 -280 0 0 {name=l47 lab=bd}
-C {lab_pin.sym} 1480 -220 0 0 {name=l48 lab=VSS}
-C {capa.sym} 1540 -250 0 0 {name=C25 m=1 value=23f}
-C {lab_pin.sym} 1540 -280 0 0 {name=l49 lab=be}
-C {lab_pin.sym} 1540 -220 0 0 {name=l50 lab=VSS}
-T {top-plate routing across the array} 1600 -200 0 0 0.2 0.2 {}
-C {capa.sym} 1600 -250 0 0 {name=C26 m=1 value=15f}
-C {lab_pin.sym} 1600 -280 0 0 {name=l51 lab=TOP}
-C {lab_pin.sym} 1600 -220 0 0 {name=l52 lab=VSS}
 T {bottom-plate switches} 0 -80 0 0 0.3 0.3 {}
 T {lvt pairs because a plain pfet is nearly off at 0.8 V at ss_cold, 0.15 um nfet and 0.35 um pfet per unit} 0 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 30 0 0 {name=M1 L=0.15 W=0.45 nf=1 mult=1 ad="'0.45*0.29'" pd="'2*(0.45+0.29)'" as="'0.45*0.29'" ps="'2*(0.45+0.29)'" nrd="'0.29/0.45'" nrs="'0.29/0.45'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}

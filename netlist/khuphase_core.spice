@@ -11,8 +11,23 @@ xthi VDD VSS IP IN TRACK TH_EN VBN IHP IHN khuphase_th
 xthq VDD VSS QP QN TRACK TH_EN VBN QHP QHN khuphase_th
 
 * each DAC samples its own channel against the other's held pair
-xdaci VDD VSS IHP IHN QHP QHN VCM DAC_RST DAC_SMP XI4 XI3 XI2 XI1 XI0 TIP TIN khuphase_dac
-xdacq VDD VSS QHP QHN IHP IHN VCM DAC_RST DAC_SMP XQ4 XQ3 XQ2 XQ1 XQ0 TQP TQN khuphase_dac
+xdrvi VDD VSS DAC_RST DAC_SMP XI4 XI3 XI2 XI1 XI0 ri
++ smpn_ai smpp_ai strn_ai strp_ai crsn_ai crsp_ai smpn_bi smpp_bi strn_bi strp_bi crsn_bi crsp_bi
++ smpn_ci smpp_ci strn_ci strp_ci crsn_ci crsp_ci smpn_di smpp_di strn_di strp_di crsn_di crsp_di
++ smpn_ei smpp_ei strn_ei strp_ei crsn_ei crsp_ei khuphase_dac_drive
+xdaci VDD VSS IHP IHN QHP QHN VCM ri
++ smpn_ai smpp_ai strn_ai strp_ai crsn_ai crsp_ai smpn_bi smpp_bi strn_bi strp_bi crsn_bi crsp_bi
++ smpn_ci smpp_ci strn_ci strp_ci crsn_ci crsp_ci smpn_di smpp_di strn_di strp_di crsn_di crsp_di
++ smpn_ei smpp_ei strn_ei strp_ei crsn_ei crsp_ei TIP TIN khuphase_dac
+
+xdrvq VDD VSS DAC_RST DAC_SMP XQ4 XQ3 XQ2 XQ1 XQ0 rq
++ smpn_aq smpp_aq strn_aq strp_aq crsn_aq crsp_aq smpn_bq smpp_bq strn_bq strp_bq crsn_bq crsp_bq
++ smpn_cq smpp_cq strn_cq strp_cq crsn_cq crsp_cq smpn_dq smpp_dq strn_dq strp_dq crsn_dq crsp_dq
++ smpn_eq smpp_eq strn_eq strp_eq crsn_eq crsp_eq khuphase_dac_drive
+xdacq VDD VSS QHP QHN IHP IHN VCM rq
++ smpn_aq smpp_aq strn_aq strp_aq crsn_aq crsp_aq smpn_bq smpp_bq strn_bq strp_bq crsn_bq crsp_bq
++ smpn_cq smpp_cq strn_cq strp_cq crsn_cq crsp_cq smpn_dq smpp_dq strn_dq strp_dq crsn_dq crsp_dq
++ smpn_eq smpp_eq strn_eq strp_eq crsn_eq crsp_eq TQP TQN khuphase_dac
 
 * comparators: I>0, Q>0, k*Q>I, k*I>Q
 xci1 VDD VSS IHP IHN STB0 CMP_EN VBP CMP0 khuphase_comp
