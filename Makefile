@@ -9,7 +9,7 @@ XSCHEM := mkdir -p $$HOME/.xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 
 COSIM := $(BUILD)/cosim/khuphase_ctrl_cosim.so
 
-.PHONY: all netlist cosim layout test sim clean
+.PHONY: all netlist cosim layout test sim crossings clean
 
 all: netlist cosim layout
 
@@ -49,6 +49,25 @@ $(BUILD)/tb/khuphase_ctrl_tb: tb/khuphase_ctrl_tb.sv rtl/khuphase_ctrl.sv
 sim: all
 	signoff sim signoff/khuphase.toml convert --corner tt --samples 0
 	@grep -h '^codes' $(BUILD)/signoff/khuphase.sim.convert/spec/convert/*/post.log
+
+# each block's shortest bench once at the crossings of the supply and temperature ranges
+crossings: netlist cosim
+	tclsh benches/crossings.tcl $(BUILD)/khuphase_crossings.toml
+	signoff validate $(BUILD)/khuphase_crossings.toml
+	@mkdir -p $(BUILD)/crossings; failed=""; \
+	for bench in comp_cm comp_noise th_track th_settle th_sample dac_ratio wake; do \
+	  for corner in ss_cold_nominal_rc ff_hot_lowv ss_cold_low_rc ff_hot_high_rc ff_lowv_high_rc; do \
+	    echo "$$bench $$corner"; \
+	    log=$(BUILD)/crossings/$$bench.$$corner.log; \
+	    if signoff sim $(BUILD)/khuphase_crossings.toml $$bench --corner $$corner > $$log 2>&1; then \
+	      dir=$(BUILD)/signoff/khuphase_crossings.sim.$$bench/spec/$$bench/$$corner; \
+	      grep -hsE '^ *[A-Za-z_][A-Za-z0-9_]* += +[-+0-9.]' $$dir/run.log $$dir/post.log | sed 's/^ */  /'; \
+	    else \
+	      tail -n 5 $$log; failed="$$failed $$bench/$$corner"; \
+	    fi; \
+	  done; \
+	done; \
+	test -z "$$failed" || { echo "failed:$$failed"; exit 1; }
 
 clean:
 	rm -rf $(BUILD)
