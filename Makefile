@@ -9,7 +9,7 @@ XSCHEM := mkdir -p $$HOME/.xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 
 COSIM := $(BUILD)/cosim/khuphase_ctrl_cosim.so
 
-.PHONY: all netlist cosim layout test sim crossings clean
+.PHONY: all netlist cosim layout plots test sim crossings clean
 
 all: netlist cosim layout
 
@@ -35,6 +35,12 @@ $(BUILD)/layout/khuphase_dac.gds: layout/khuphase_dac.tcl
 	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $(CURDIR)/layout/khuphase_dac.tcl > magic.log 2>&1 < /dev/null || { cat magic.log; exit 1; }
 	@test -f $@ || { cat $(BUILD)/layout/magic.log; echo "magic wrote no $@"; exit 1; }
 
+# committed picture of the drawn DAC
+plots: doc/khuphase_dac_layout.png
+
+doc/khuphase_dac_layout.png: $(BUILD)/layout/khuphase_dac.gds layout/plot.py
+	klayout -zz -r layout/plot.py -rd gds=$< -rd png=$@
+
 # control logic against ideal comparators, then every tcltest file
 test: $(BUILD)/tb/khuphase_ctrl_tb
 	$(BUILD)/tb/khuphase_ctrl_tb | tee $(BUILD)/tb/run.log
@@ -55,7 +61,7 @@ crossings: netlist cosim
 	tclsh benches/crossings.tcl $(BUILD)/khuphase_crossings.toml
 	signoff validate $(BUILD)/khuphase_crossings.toml
 	@mkdir -p $(BUILD)/crossings; failed=""; \
-	for bench in comp_cm comp_noise th_track th_settle th_sample dac_ratio wake; do \
+	for bench in comp_cm comp_noise th_track th_settle th_sample dac_ratio dac_drive wake; do \
 	  for corner in ss_cold_nominal_rc ff_hot_lowv ss_cold_low_rc ff_hot_high_rc ff_lowv_high_rc; do \
 	    echo "$$bench $$corner"; \
 	    log=$(BUILD)/crossings/$$bench.$$corner.log; \

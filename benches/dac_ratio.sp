@@ -1,8 +1,8 @@
-khuphase_dac ratios, attenuation and break before make
+khuphase_dac ratios, attenuation and top-plate offset of the array alone
 
-.param tcyc=83.333n tedge=1n trst=150n tsmp=190n
-.param tend={tsmp+8*tcyc}
-.csparam vsup_level={vdd}
+.param tcyc=83.333n tedge=1n gap=2n trst=150n tsmp=190n
+.param t0={tsmp} t1={tsmp+2*tcyc} t2={tsmp+4*tcyc} t3={tsmp+6*tcyc} t4={tsmp+8*tcyc}
+.param t5={tsmp+10*tcyc} t6={tsmp+12*tcyc} t7={tsmp+14*tcyc} t8={tsmp+16*tcyc}
 
 vsup vdd 0 {vdd}
 vgnd vss 0 0
@@ -12,6 +12,12 @@ vsp sp_src 0 0.65
 rsp sp_src sp 10k
 vsn sn_src 0 0.55
 rsn sn_src sn 10k
+
+* reference pair at 300 mV for the first cycle of each code and 150 mV for the second, so a
+* fixed top-plate offset is told apart from k; a whole cycle a level leaves the ratio settled
+.param vhi=0.3 vlo=0.15
+vrp rp_src 0 pulse({0.6+vhi/2} {0.6+vlo/2} {tsmp+tcyc} {tedge} {tedge} {tcyc-tedge} {2*tcyc})
+vrn rn_src 0 pulse({0.6-vhi/2} {0.6-vlo/2} {tsmp+tcyc} {tedge} {tedge} {tcyc-tedge} {2*tcyc})
 rrp rp_src rp 10k
 rrn rn_src rn 10k
 
@@ -20,43 +26,74 @@ vcm vcm_src 0 0.4
 rcm vcm_src vcm 100k
 ccm vcm 0 4p
 
-* controls from the logic
-vrst rst_src 0 pwl(0 {vdd} {trst} {vdd} {trst+tedge} 0 {tend} 0 {tend+tedge} {vdd})
-rrst rst_src rst 1k
-vsmp smp_src 0 pwl(0 {vdd} {tsmp} {vdd} {tsmp+tedge} 0 {tend} 0 {tend+tedge} {vdd})
-rsmp smp_src smp 1k
+* switch gates from the bench, each change break before make by 2 ns
+* codes +1 -1 +0.7 -0.7 +0.4 -0.4 +0.2 -0.2, two cycles each from t0
+vrst rst_on 0 pwl(0 {vdd} {trst} {vdd} {trst+tedge} 0)
+vsmp smp_on 0 pwl(0 {vdd} {t0} {vdd} {t0+tedge} 0)
+vstr_a str_on_a 0 pwl(0 0 {t0+gap} 0 {t0+gap+tedge} {vdd} {t1} {vdd} {t1+tedge} 0
++ {t3+gap} 0 {t3+gap+tedge} {vdd} {t4} {vdd} {t4+tedge} 0 {t5+gap} 0 {t5+gap+tedge} {vdd} {t6} {vdd} {t6+tedge} 0
++ {t7+gap} 0 {t7+gap+tedge} {vdd} {t8} {vdd} {t8+tedge} 0)
+vcrs_a crs_on_a 0 pwl(0 0 {t1+gap} 0 {t1+gap+tedge} {vdd} {t3} {vdd} {t3+tedge} 0
++ {t4+gap} 0 {t4+gap+tedge} {vdd} {t5} {vdd} {t5+tedge} 0 {t6+gap} 0 {t6+gap+tedge} {vdd} {t7} {vdd} {t7+tedge} 0)
+vstr_b str_on_b 0 pwl(0 0 {t0+gap} 0 {t0+gap+tedge} {vdd} {t1} {vdd} {t1+tedge} 0
++ {t2+gap} 0 {t2+gap+tedge} {vdd} {t3} {vdd} {t3+tedge} 0 {t5+gap} 0 {t5+gap+tedge} {vdd} {t6} {vdd} {t6+tedge} 0
++ {t7+gap} 0 {t7+gap+tedge} {vdd} {t8} {vdd} {t8+tedge} 0)
+vcrs_b crs_on_b 0 pwl(0 0 {t1+gap} 0 {t1+gap+tedge} {vdd} {t2} {vdd} {t2+tedge} 0
++ {t3+gap} 0 {t3+gap+tedge} {vdd} {t5} {vdd} {t5+tedge} 0 {t6+gap} 0 {t6+gap+tedge} {vdd} {t7} {vdd} {t7+tedge} 0)
+vstr_c str_on_c 0 pwl(0 0 {t0+gap} 0 {t0+gap+tedge} {vdd} {t1} {vdd} {t1+tedge} 0
++ {t2+gap} 0 {t2+gap+tedge} {vdd} {t3} {vdd} {t3+tedge} 0 {t4+gap} 0 {t4+gap+tedge} {vdd} {t5} {vdd} {t5+tedge} 0
++ {t7+gap} 0 {t7+gap+tedge} {vdd} {t8} {vdd} {t8+tedge} 0)
+vcrs_c crs_on_c 0 pwl(0 0 {t1+gap} 0 {t1+gap+tedge} {vdd} {t2} {vdd} {t2+tedge} 0
++ {t3+gap} 0 {t3+gap+tedge} {vdd} {t4} {vdd} {t4+tedge} 0 {t5+gap} 0 {t5+gap+tedge} {vdd} {t7} {vdd} {t7+tedge} 0)
+vstr_d str_on_d 0 pwl(0 0 {t0+gap} 0 {t0+gap+tedge} {vdd} {t1} {vdd} {t1+tedge} 0
++ {t2+gap} 0 {t2+gap+tedge} {vdd} {t3} {vdd} {t3+tedge} 0 {t4+gap} 0 {t4+gap+tedge} {vdd} {t5} {vdd} {t5+tedge} 0
++ {t6+gap} 0 {t6+gap+tedge} {vdd} {t7} {vdd} {t7+tedge} 0)
+vcrs_d crs_on_d 0 pwl(0 0 {t1+gap} 0 {t1+gap+tedge} {vdd} {t2} {vdd} {t2+tedge} 0
++ {t3+gap} 0 {t3+gap+tedge} {vdd} {t4} {vdd} {t4+tedge} 0 {t5+gap} 0 {t5+gap+tedge} {vdd} {t6} {vdd} {t6+tedge} 0
++ {t7+gap} 0 {t7+gap+tedge} {vdd} {t8} {vdd} {t8+tedge} 0)
 
-* codes +1 -1 +0.7 -0.7 +0.4 -0.4 +0.2 -0.2, one cycle each, X back to zero with SMP
-.param t1={tsmp+1*tcyc} t2={tsmp+2*tcyc} t3={tsmp+3*tcyc} t4={tsmp+4*tcyc}
-.param t5={tsmp+5*tcyc} t6={tsmp+6*tcyc} t7={tsmp+7*tcyc}
-vx0 x0_src 0 pwl(0 0 {t1} 0 {t1+tedge} {vdd} {t3} {vdd} {t3+tedge} 0 {t4} 0 {t4+tedge} {vdd}
-+ {t5} {vdd} {t5+tedge} 0 {t6} 0 {t6+tedge} {vdd} {t7} {vdd} {t7+tedge} 0)
-vx1 x1_src 0 pwl(0 0 {t1} 0 {t1+tedge} {vdd} {t2} {vdd} {t2+tedge} 0 {t3} 0 {t3+tedge} {vdd}
-+ {t5} {vdd} {t5+tedge} 0 {t6} 0 {t6+tedge} {vdd} {t7} {vdd} {t7+tedge} 0)
-vx2 x2_src 0 pwl(0 0 {t1} 0 {t1+tedge} {vdd} {t2} {vdd} {t2+tedge} 0 {t3} 0 {t3+tedge} {vdd}
-+ {t4} {vdd} {t4+tedge} 0 {t5} 0 {t5+tedge} {vdd} {t7} {vdd} {t7+tedge} 0)
-vx3 x3_src 0 pwl(0 0 {t1} 0 {t1+tedge} {vdd} {t2} {vdd} {t2+tedge} 0 {t3} 0 {t3+tedge} {vdd}
-+ {t4} {vdd} {t4+tedge} 0 {t5} 0 {t5+tedge} {vdd} {t6} {vdd} {t6+tedge} 0 {t7} 0 {t7+tedge} {vdd}
-+ {tend} {vdd} {tend+tedge} 0)
-vx4 x4_src 0 pwl(0 0 {t1} 0 {t1+tedge} {vdd} {t2} {vdd} {t2+tedge} 0 {t3} 0 {t3+tedge} {vdd}
-+ {t4} {vdd} {t4+tedge} 0 {t5} 0 {t5+tedge} {vdd} {t6} {vdd} {t6+tedge} 0 {t7} 0 {t7+tedge} {vdd}
-+ {tend} {vdd} {tend+tedge} 0)
-* reference pair at 300 mV in the first half of each code and 150 mV in the second, so a
-* fixed top-plate offset can be told apart from k
-.param vhi=0.3 vlo=0.15
-vrp rp_src 0 pulse({0.6+vhi/2} {0.6+vlo/2} {tsmp+tcyc/2} {tedge} {tedge} {tcyc/2-tedge} {tcyc})
-vrn rn_src 0 pulse({0.6-vhi/2} {0.6-vlo/2} {tsmp+tcyc/2} {tedge} {tedge} {tcyc/2-tedge} {tcyc})
+* nfet gates take the on level, pfet gates its complement, each through 1 kOhm
+rrstg rst_on rstg 1k
+rsmpn_a smp_on smpn_a 1k
+rsmpn_b smp_on smpn_b 1k
+rsmpn_c smp_on smpn_c 1k
+rsmpn_d smp_on smpn_d 1k
+rsmpn_e smp_on smpn_e 1k
+bsmp_off smp_off 0 v = {vdd} - v(smp_on)
+rsmpp_a smp_off smpp_a 1k
+rsmpp_b smp_off smpp_b 1k
+rsmpp_c smp_off smpp_c 1k
+rsmpp_d smp_off smpp_d 1k
+rsmpp_e smp_off smpp_e 1k
+rstrn_a str_on_a strn_a 1k
+rstrn_b str_on_b strn_b 1k
+rstrn_c str_on_c strn_c 1k
+rstrn_d str_on_d strn_d 1k
+rstrn_e str_on_d strn_e 1k
+rcrsn_a crs_on_a crsn_a 1k
+rcrsn_b crs_on_b crsn_b 1k
+rcrsn_c crs_on_c crsn_c 1k
+rcrsn_d crs_on_d crsn_d 1k
+rcrsn_e crs_on_d crsn_e 1k
+bstr_off_a str_off_a 0 v = {vdd} - v(str_on_a)
+bstr_off_b str_off_b 0 v = {vdd} - v(str_on_b)
+bstr_off_c str_off_c 0 v = {vdd} - v(str_on_c)
+bstr_off_d str_off_d 0 v = {vdd} - v(str_on_d)
+bcrs_off_a crs_off_a 0 v = {vdd} - v(crs_on_a)
+bcrs_off_b crs_off_b 0 v = {vdd} - v(crs_on_b)
+bcrs_off_c crs_off_c 0 v = {vdd} - v(crs_on_c)
+bcrs_off_d crs_off_d 0 v = {vdd} - v(crs_on_d)
+rstrp_a str_off_a strp_a 1k
+rstrp_b str_off_b strp_b 1k
+rstrp_c str_off_c strp_c 1k
+rstrp_d str_off_d strp_d 1k
+rstrp_e str_off_d strp_e 1k
+rcrsp_a crs_off_a crsp_a 1k
+rcrsp_b crs_off_b crsp_b 1k
+rcrsp_c crs_off_c crsp_c 1k
+rcrsp_d crs_off_d crsp_d 1k
+rcrsp_e crs_off_d crsp_e 1k
 
-rx0 x0_src x0 1k
-rx1 x1_src x1 1k
-rx2 x2_src x2 1k
-rx3 x3_src x3 1k
-rx4 x4_src x4 1k
-
-xdrive vdd vss rst smp x4 x3 x2 x1 x0 rstg
-+ smpn_a smpp_a strn_a strp_a crsn_a crsp_a smpn_b smpp_b strn_b strp_b crsn_b crsp_b
-+ smpn_c smpp_c strn_c strp_c crsn_c crsp_c smpn_d smpp_d strn_d strp_d crsn_d crsp_d
-+ smpn_e smpp_e strn_e strp_e crsn_e crsp_e khuphase_dac_drive
 xdut vdd vss sp sn rp rn vcm rstg
 + smpn_a smpp_a strn_a strp_a crsn_a crsp_a smpn_b smpp_b strn_b strp_b crsn_b crsp_b
 + smpn_c smpp_c strn_c strp_c crsn_c crsp_c smpn_d smpp_d strn_d strp_d crsn_d crsp_d
@@ -68,18 +105,12 @@ xcinn topn vss sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
 cwirep topp 0 5f
 cwiren topn 0 5f
 
-.save v(topp) v(topn) v(sp) v(sn) v(rp) v(rn) i(vsup)
-.save v(smpn_a) v(smpp_a) v(strn_a) v(strp_a) v(crsn_a) v(crsp_a)
-.save v(smpn_b) v(smpp_b) v(strn_b) v(strp_b) v(crsn_b) v(crsp_b)
-.save v(smpn_c) v(smpp_c) v(strn_c) v(strp_c) v(crsn_c) v(crsp_c)
-.save v(smpn_d) v(smpp_d) v(strn_d) v(strp_d) v(crsn_d) v(crsp_d)
-.save v(smpn_e) v(smpp_e) v(strn_e) v(strp_e) v(crsn_e) v(crsp_e)
+.save v(topp) v(topn) v(sp) v(sn) v(rp) v(rn)
 
 .control
 set numdgt=7
-tran 0.05n 950n 0 0.05n
+tran 0.05n 1540n 0 0.05n
 let bad_k = 0
-let bad_gap = 0
 
 * sampled difference, just before the reset opens
 let vsig = v(sp) - v(sn)
@@ -99,8 +130,8 @@ let vref_high = vector(8)
 let vref_low = vector(8)
 let code = 0
 while code < 8
-  let when_high = 190n + code * 83.333n + 41.667n - 2n
-  let when_low = 190n + code * 83.333n + 83.333n - 2n
+  let when_high = 190n + code * 166.667n + 83.333n - 2n
+  let when_low = 190n + code * 166.667n + 166.667n - 2n
   let probe_high = 1e3
   let probe_low = 1e3
   let reference_high = 1e3
@@ -164,74 +195,6 @@ else
   echo "error: top-plate or reference level not measured, no alpha, k or threshold shift"
 end
 
-* break before make
-* a switch counts as conducting once its nfet gate is above 0.3 V or its pfet gate below
-* VDD - 0.3 V, which is past threshold for any channel level in this bench (0.45 to 0.75 V)
-let pon = vsup_level - 0.3
-let gap_min = 1
-let overlap = 0
-let expected = vector(5)
-let expected[0] = 8
-let expected[1] = 8
-let expected[2] = 8
-let expected[3] = 9
-let expected[4] = 9
-let group = 0
-foreach g a b c d e
-  let son = (v(smpn_$g) gt 0.3) or (v(smpp_$g) lt pon)
-  let ton = (v(strn_$g) gt 0.3) or (v(strp_$g) lt pon)
-  let con = (v(crsn_$g) gt 0.3) or (v(crsp_$g) lt pon)
-  let both = son * ton + son * con + ton * con
-  let both_time = -1
-  meas tran both_time integ both from=0 to=950n
-  if both_time lt 0
-    let bad_gap = bad_gap + 1
-  end
-  let overlap = overlap + both_time
-  let alloff = not (son or ton or con)
-  let points = length(alloff)
-  let rising = alloff[1,points-1] - alloff[0,points-2]
-  let pulses = mean(rising gt 0.5) * length(rising)
-  let wanted = expected[group]
-  echo "group $g: $&pulses break-before-make gaps, $&wanted expected"
-  if pulses ne wanted
-    let bad_gap = bad_gap + 1
-  end
-  let n = 1
-  while n le pulses
-    let gap = -1
-    meas tran gap trig alloff val=0.5 rise=$&n targ alloff val=0.5 fall=$&n
-    if gap lt 0
-      let bad_gap = bad_gap + 1
-    end
-    if gap lt gap_min
-      let gap_min = gap
-    end
-    let n = n + 1
-  end
-  let group = group + 1
-end
-
-* any overlap is reported as its total time, negative
-if overlap gt 0
-  let bbm_gap_ns = -overlap * 1e9
-  echo "bbm_gap_ns = $&bbm_gap_ns"
-else
-  if bad_gap eq 0
-    let bbm_gap_ns = gap_min * 1e9
-    echo "bbm_gap_ns = $&bbm_gap_ns"
-  else
-    echo "error: break-before-make gaps not as expected, no bbm_gap_ns"
-  end
-end
-
-* driver supply, quiet current and energy over the sequence
-meas tran idd_quiet avg i(vsup) from=660n to=688n
-meas tran charge integ i(vsup) from=0 to=950n
-let idd_quiet_na = -idd_quiet * 1e9
-let drive_energy_pj = -charge * vsup_level * 1e12
-echo "idd_quiet_na = $&idd_quiet_na"
-echo "drive_energy_pj = $&drive_energy_pj"
 .endc
 
 .end
