@@ -57,7 +57,8 @@ the sign-off configuration.
      - minor
      - The follower sink is gated by the cell. The settling run showed that 5 uA with the planned
        follower still missed 0.4 mV in 35 ns, so the sink is 1 uA while tracking and 6 uA from R4 to
-       R8 (the same average) with a W=40 L=0.5 follower and a 0.81 pF hold capacitor.
+       R8 (the same average) with a W=40 L=0.5 follower and a 0.81 pF hold capacitor. V1 and the crossings later
+       raised the sinks to 2 uA and 8 uA.
      - th_settle at every corner, 900 mVpp (the th_settle_900mvpp row in CI, and recorded run R6).
    * - R7
      - An overlap of two bottom-plate switches at R6 or R7 shorts IHP to IHN, 38 fC per ns at 0.38 V.
@@ -127,3 +128,71 @@ Second review
      - The project's rows decode_900mvpp (octant 0 at 900 mVpp on transistors), th_settle_900mvpp and
        th_low_900mvpp, at every corner in CI, and th_track (recorded run R1). The model's held-path
        inputs are on the pending list until the model is built.
+
+Review of the first circuit
+---------------------------
+
+The first circuit was read as a designer reads it, with a ss_cold run of the convert stimulus probing
+the held nodes, and the plan's section on the drawn DAC and the model was worked through by hand. The
+rows below are those that this stage of the design covers. The other findings of that review (the
+SNDR script, the logic bench, the model's offsets and bisection, logic power and the strobe gates)
+are covered with the model and the logic, and are on the pending list until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - From R8 to R0 the follower sinks are off, so each output starts its track near 0.85 V and falls
+       at 1 uA into the DAC bottom plates. The value that the DAC holds then rests on the 83 ns from
+       R4 to R5, and no bench measured it.
+     - serious
+     - The new th_sample bench showed the miss: 2.99 mV at tt, 4.05 mV at ss_cold and 1.81 mV at
+       ff_hot at 900 mVpp, against 0.4 mV. The tracking sinks are now 2 uA and the boost sinks 6 uA
+       more (8 uA from R4 to R8), which gives 0.028, 0.011 and 0.045 mV, at most 0.035 mV at the
+       crossings, and 0.041, 0.019 and 0.063 mV at F4, where the top plates start to float. Power at
+       tt rose from 33.8 to about 43 uW.
+     - The project's row th_sample_900mvpp at every corner in CI, and recorded run R8. The failure
+       note on the track-and-hold at the sampling edge gives the cause.
+   * - V2
+     - The four follower outputs drift together after R4 as VBN recovers from the four boost sinks.
+     - minor
+     - No fix. From R4 to F5 the I and Q pairs' differential outputs move apart by 8.8, 7.6 and
+       10.1 mV at tt, ss_cold and ff_hot (600 mVpp), almost all of it the same 3.3 % gain step on
+       both pairs, which cancels in the ratio. From R5 to F5 they move apart by 0.38, 0.22 and
+       0.30 mV.
+     - th_sample (drift_diff_mv and drift_diff_r5_mv), recorded run R8.
+   * - V3
+     - CI took 1641 s on one 8-core machine, the same check took about a third of that on another, a
+       CI machine may have two cores, and the drawn DAC, the model and the flow add work.
+     - serious
+     - CI prints the wall and CPU seconds of each sign-off run (GNU time, children included). The
+       whole-circuit runs are those that rows need (convert, wake, decode_0 to decode_3, power and
+       decode_900mvpp). The DAC's ratio row runs on the array alone.
+     - CI's own output, recorded run R10.
+   * - V4
+     - The leaf schematics join every pin by a net label, so no signal path can be followed.
+     - minor
+     - The cells redrawn here (khuphase_dac, khuphase_dac_half, khuphase_dac_drive and khuphase_th)
+       have wired signal paths, with labels kept for ports and long nets. The comparator and bias
+       schematics were not redrawn.
+     - The netlist of khuphase_dac_half is equal to that of its labelled drawing, and khuphase_th
+       differs only in the sink widths of V1. The split DAC cells are new drawings, held by LVS
+       against the layout and by the decode rows in CI.
+   * - L4
+     - dac_ratio folded a fixed top-plate offset into k at one reference level.
+     - minor
+     - k is taken from the slope between two reference levels (300 and 150 mV) and the offset is
+       printed on its own (top_offset_mv, 0.005 to 0.006 mV on the extracted array).
+     - dac_ratio in both configurations, recorded run R9.
+   * - L6
+     - The locked DAC row allows 2 degrees, ten times the 0.2-degree budget for the ratios.
+     - minor
+     - The project's row dac_thresholds_budget holds the same figure to 0.3 degrees, the phase that
+       0.005 of k allows. The extracted array reads at most 0.013 degrees.
+     - dac_thresholds_budget in the DAC's configuration at every corner, recorded run R9.

@@ -2,8 +2,9 @@ Recorded runs
 =============
 
 These runs back the serious findings of the design review. Each is one bench at one corner, made with
-``signoff sim signoff/khuphase.toml BENCH --corner CORNER`` on 2026-12-22, on the schematic netlists of
-the leaf cells (transistors, junction areas and estimated wire loads). Wall times are for one ngspice
+``signoff sim signoff/khuphase.toml BENCH --corner CORNER`` on 2026-12-22. R1 to R6 are on the
+schematic netlists of the leaf cells (transistors, junction areas and estimated wire loads), and the
+later runs say which netlists they use. Wall times are for one ngspice
 thread on the 8-core build machine. Where other runs shared the machine, the time says so.
 
 R1 Track-and-hold tracking at ss_cold, 900 mVpp
@@ -34,7 +35,7 @@ The pfet_01v8_lvt switch tracks at the low pin (0.975 V). The 14 mV error is the
 switch resistance at the tone's steepest point, and it is common to I and Q as far as they match.
 
 R2 Comparator at ss_cold, 0.45 and 0.85 V common mode
-----------------------------------------------------
+-----------------------------------------------------
 
 ``comp_cm`` at ss_cold applies 2 mV of each sign at 0.45 V and at 0.85 V common mode, through 10 kOhm a
 pin onto a 0.6 pF top-plate stand-in.
@@ -161,3 +162,413 @@ coupling capacitor into its output, which pushes about 100 fC as a DAC group doe
 
 The first sizing missed this budget (2.58 mV after 49.3 ns at ss_cold). The failure note on the
 track-and-hold settling gives the cause and the fix.
+
+R7 Comparator, DAC and wake-up at the crossing corners
+------------------------------------------------------
+
+The sign-off corners pair slow devices with the cold end and the low supply, and fast devices with the
+hot end and the high supply. The specification's ranges (1.62 to 1.98 V, -40 to 85 C) also allow the
+crossings below, which are run once outside CI. They are held in a configuration that includes the
+sign-off one and adds five corners (``make crossings`` writes it to ``build/khuphase_crossings.toml``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - Supply (V)
+     - Temperature (C)
+     - Resistors and capacitors
+   * - ss_cold_nominal_rc
+     - ss
+     - 1.62
+     - -40
+     - nominal
+   * - ff_hot_lowv
+     - ff
+     - 1.62
+     - 85
+     - low
+   * - ss_cold_low_rc
+     - ss
+     - 1.62
+     - -40
+     - low
+   * - ff_hot_high_rc
+     - ff
+     - 1.98
+     - 85
+     - high
+   * - ff_lowv_high_rc
+     - ff
+     - 1.62
+     - 85
+     - high
+
+Each figure comes from ``signoff sim build/khuphase_crossings.toml BENCH --corner CORNER`` on
+2026-12-22, on the schematic netlists of the leaf cells. Other simulations shared the machine during
+every run, so the wall times are upper bounds. ``comp_cm`` applies 2 mV of each sign at 0.45 V and
+0.85 V common mode as in R2, and its delay runs from the strobe edge to the output.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold_nominal_rc
+     - ff_hot_lowv
+     - ss_cold_low_rc
+     - ff_hot_high_rc
+     - ff_lowv_high_rc
+   * - comp_cm, decisions right of four
+     - 4
+     - 4
+     - 4
+     - 4
+     - 4
+   * - comp_cm, delay at 0.45 V, positive (ns)
+     - 24.3
+     - 22.8
+     - 24.2
+     - 18.8
+     - 23.1
+   * - comp_cm, delay at 0.45 V, negative (ns)
+     - 24.4
+     - 22.9
+     - 24.3
+     - 18.8
+     - 23.1
+   * - comp_cm, delay at 0.85 V, positive (ns)
+     - 24.9
+     - 22.5
+     - 24.8
+     - 18.7
+     - 22.7
+   * - comp_cm, delay at 0.85 V, negative (ns)
+     - 25.0
+     - 22.5
+     - 24.9
+     - 18.7
+     - 22.8
+   * - comp_cm, wall time (s)
+     - 3
+     - 4
+     - 4
+     - 3
+     - 3
+   * - comp_noise, input-referred noise (mVrms)
+     - 0.282
+     - 0.357
+     - 0.282
+     - 0.348
+     - 0.357
+   * - comp_noise, pair gm (uS)
+     - 20.7
+     - 18.7
+     - 20.7
+     - 19.7
+     - 18.7
+   * - comp_noise, low-frequency gain
+     - 1.93
+     - 2.09
+     - 1.93
+     - 2.13
+     - 2.09
+   * - comp_noise, latch capacitance (fF)
+     - 47.1
+     - 46.2
+     - 47.1
+     - 46.9
+     - 46.2
+   * - comp_noise, noise bandwidth (MHz)
+     - 109.8
+     - 101.3
+     - 109.8
+     - 104.8
+     - 101.3
+   * - comp_noise, wall time (s)
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+   * - dac_ratio, alpha (extracted array)
+     - 0.859
+     - 0.853
+     - 0.853
+     - 0.864
+     - 0.864
+   * - dac_ratio, k at +0.7, +0.4, +0.2
+     - 0.7000, 0.4001, 0.2001
+     - 0.7000, 0.4000, 0.2000
+     - 0.7000, 0.4000, 0.2000
+     - 0.7000, 0.4000, 0.2000
+     - 0.7000, 0.4000, 0.2000
+   * - dac_ratio, threshold_shift_deg
+     - 0.0060
+     - 0.0014
+     - 0.0019
+     - 0.0011
+     - 0.0012
+   * - dac_ratio, top_offset_mv
+     - 0.0057
+     - 0.0057
+     - 0.0062
+     - 0.0048
+     - 0.0043
+   * - dac_drive, smallest break-before-make gap (ns)
+     - 1.3
+     - 0.85
+     - 1.3
+     - 0.5
+     - 0.85
+   * - dac_drive, energy over the sequence (pJ)
+     - 4.59
+     - 5.01
+     - 4.59
+     - 7.96
+     - 5.01
+   * - wake, VALID strobes
+     - 2
+     - 2
+     - 2
+     - 2
+     - 2
+   * - wake, codes right of two
+     - 2
+     - 2
+     - 2
+     - 2
+     - 2
+   * - wake, wall time (s)
+     - 162
+     - 102
+     - 73
+     - 62
+     - 57
+
+Every figure meets its row. The comparator decides right at both common modes within the 41.7 ns half
+cycle, at most 25.0 ns at ss_cold_nominal_rc, and its noise stays at 0.357 mVrms or less against the
+specification's 1.0 mVrms. The bias and the whole converter wake up and give both codes right at every
+crossing. The noise estimate is the same at the nominal and low passive corners, because it is
+formed from the comparator's own transistors and not from the input plates.
+
+The wake runs are on the converter with the DAC drive split into its own cell. The first two wake runs,
+at ss_cold_nominal_rc and ff_hot_lowv, were made on the converter before the split, and they also gave
+two codes right of two (63 s each). They were then repeated on the split converter, and the table holds
+the repeats.
+
+The ``dac_ratio`` and ``dac_drive`` rows are on the extracted array (R9), with the drive and the other
+cells as schematics. The comparator and wake-up runs were made before the track-and-hold sinks were
+raised (R8), so the wake runs hold the first sink sizes. The track-and-hold benches at these corners
+are in R8.
+
+Comparator offset at ss_cold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff sim signoff/khuphase.toml comp_offset --corner ss_cold --samples 30`` ran the 30 fixed-seed
+mismatch samples (seeds 1 to 30) of R3 at ss_cold in 83 s. The sigma below is the standard deviation
+with n - 1 of the 30 ``offset_mv`` values in the samples' logs, and it agrees with the sigma that
+signoff printed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt (R3)
+     - ss_cold
+   * - offset sigma (mV)
+     - 3.43
+     - 3.42
+   * - samples (mV)
+     - -5.81 to 5.85
+     - -5.82 to 5.84
+   * - mean (mV)
+     -
+     - -0.10
+
+Both meet the specification's 5 mV. The bench ramps the input at 10 mV/us and strobes every 83.3 ns, so
+each offset is read on a grid of about 0.83 mV. A shift of the offsets smaller than that step between
+corners cannot show in these figures.
+
+R8 Follower at the DAC's sampling edge
+--------------------------------------
+
+``th_sample`` drives both track-and-holds through 10 kOhm a pin with the control timing of the
+converter. Each follower output carries a stand-in of one DAC sample side (one cap_mim_m3_1 of the
+area of 20 units and 30 fF of bottom plate behind sample, straight and crossed switch pairs), the four
+comparators and 45 fF of wiring. The bench holds a phase of 0 degrees one conversion after a sample at
+-90 degrees, so the falling output starts its track from the idle level. Each output at R5 is compared
+with the same output in a run whose sinks stay on from the previous R8, so that every edge from R4 on
+is the same and only the idle differs. The runs use reltol = 1e-4.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (mV)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - sample_err_900_mv, first sizing (1 uA tracking, 6 uA from R4)
+     - 2.99
+     - 4.05
+     - 1.81
+   * - sample_err_300_mv, 600, 900 (2 uA tracking, 8 uA from R4)
+     - 0.019, 0.023, 0.028
+     - 0.023, 0.010, 0.011
+     - 0.028, 0.027, 0.045
+   * - f4_err_900_mv, the same at F4
+     - 0.041
+     - 0.019
+     - 0.063
+   * - drift_diff_mv, R4 to F5, 600 mVpp
+     - 8.78
+     - 7.60
+     - 10.07
+   * - drift_diff_r5_mv, R5 to F5
+     - -0.38
+     - -0.22
+     - -0.30
+   * - th_settle_900mvpp, new sizing
+     - 0.096
+     - 0.044
+     - 0.177
+   * - th_low_900mvpp (V), new sizing
+     - 0.442
+     - 0.369
+     - 0.509
+
+The first sizing missed the project's 0.4 mV limit at every corner. The falling output was still about
+80 mV above its level at R4, and the rest of its fall coupled into the floating hold node. The
+failure note on the track-and-hold at the sampling edge gives the cause and the fix. The drift from R4
+to F5 is mostly the same 3.3 % step of both pairs' differential outputs as VBN recovers, which cancels
+in every ratio. The power bench at tt read 42.62 uW with the new sizing on the schematic DAC,
+against 33.79 uW for the first circuit.
+
+The track-and-hold benches at the crossing corners of R7, after the change
+(``signoff sim build/khuphase_crossings.toml th_track th_settle th_sample``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold_nominal_rc
+     - ff_hot_lowv
+     - ss_cold_low_rc
+     - ff_hot_high_rc
+     - ff_lowv_high_rc
+   * - th_sample, sample_err_900_mv (mV)
+     - 0.006
+     - 0.030
+     - 0.008
+     - 0.034
+     - 0.035
+   * - th_settle, settle_err_mv (mV)
+     - 0.075
+     - 0.189
+     - 0.090
+     - 0.098
+     - 0.189
+   * - th_settle, low follower output (V)
+     - 0.372
+     - 0.509
+     - 0.375
+     - 0.502
+     - 0.507
+   * - th_track, gain
+     - 0.901
+     - 0.906
+     - 0.905
+     - 0.897
+     - 0.899
+   * - th_track, output range (V)
+     - 0.365 to 0.814
+     - 0.495 to 0.950
+     - 0.364 to 0.815
+     - 0.493 to 0.950
+     - 0.494 to 0.949
+   * - th_track, sink headroom (mV)
+     - 266
+     - 355
+     - 265
+     - 354
+     - 355
+
+Before the change th_settle missed at three crossings (0.454 mV at ff_hot_lowv, 1.471 mV at
+ff_hot_high_rc and 1.927 mV at ff_lowv_high_rc). The 8 uA hold current mends them, and the project's
+row th_settle_900mvpp_lowv keeps the low-supply case at every corner.
+
+R9 Drawn DAC, extracted
+-----------------------
+
+``layout/khuphase_dac.tcl`` draws the array with the kit's device generators (``make layout``). The 40
+units sit on one pitch (7.5 um by 6.2 um) in eight columns of five, in the column order P N N P P N N P,
+inside a ring of dummy units on VSS. Every group of each side has its centroid at the array centre in
+y, and within 0.17 pitch in x (groups A and B, the same way on both sides). Top plates run on met4 over
+their own columns to met3 buses with a VSS line between TOPP and TOPN. Bottom plates are joined per
+group by met1 tracks and met3 buses to one row of transmission-gate switches along the south edge. The
+cell is 76.2 um by 77.7 um.
+
+``signoff run signoff/khuphase_dac.toml`` on a clean clone gave no DRC error in KLayout or Magic, an
+LVS match (102 devices, 40 ports), khuphase_dac.area_um2 = 5920.7 and khuphase_dac.wiring_fF = 569.1.
+TOPP and TOPN each carry 83.8 fF of wiring capacitance (29.1 fF to VSS, 1.0 fF between them, and about
+2.68 fF a unit to their own bottom plates). ``dac_ratio`` drives the array's switch gates from the
+testbench and holds each reference level for a whole cycle:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - alpha
+     - 0.859
+     - 0.864
+     - 0.853
+   * - k at +0.7, +0.4, +0.2
+     - 0.70001, 0.39999, 0.19998
+     - 0.70001, 0.40013, 0.20025
+     - 0.70001, 0.39999, 0.19998
+   * - threshold_shift_deg (negative ratios)
+     - 0.0010 (0.0010)
+     - 0.0135 (0.0151)
+     - 0.0014 (0.0013)
+   * - top_offset_mv
+     - 0.0053
+     - 0.0057
+     - 0.0062
+
+Read 41.7 ns after each reference change, as a strobe reads it, the extracted array gave 0.312 degrees
+at ss_cold (0.16 degrees on the schematic). That is settling of the 10 kOhm sources into the bottom
+plates and their wiring, not a ratio error, and it is larger than the plan's 0.1-degree settling
+budget. The failure note on the DAC's settling at ss_cold gives the runs behind it. The decode rows
+judge its effect on the extracted array.
+
+R10 CI run time
+---------------
+
+CI prints the wall time and the CPU seconds (user and system, children included, from GNU time) of
+each sign-off run. The CI run of 2026-12-22 on a clean clone of commit a052f1d, on the 8-core build
+machine, took 1933 s in all.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Wall (s)
+     - CPU (s)
+   * - signoff run signoff/khuphase_dac.toml
+     - 27
+     - 81
+   * - signoff run signoff/khuphase.toml
+     - 1874
+     - 13752
+
+In the converter's run the whole-circuit benches took most of the time: convert (13 runs, 5726 s
+summed over runs), decode_0 to decode_3 (12 runs, 4402 s), decode_900mvpp (3 runs, 1436 s), power
+(502 s) and wake (461 s), beside the agreement bisection (three runs of three processes, 1000 s of
+wall time summed). With eight runs at a time each whole-circuit run took about 440 s, twice its time
+alone (R5). On a 2-core machine the same work needs about 13752 / 2 s of wall time at this load, and
+less where two runs share a machine without the contention of eight, so the run is expected near one
+hour, inside the 2-hour limit of CI but past its 30-minute aim. Each of these runs serves a locked
+row or one of the project's rows.

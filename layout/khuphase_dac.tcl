@@ -110,7 +110,7 @@ for {set i 0} {$i <= 9} {incr i} {
 proc dummy {i j} {expr {$i == 0 || $i == 9 || $j == 0 || $j == 6}}
 
 # bottom plates: a via stack in a tab below each unit onto its group's met1 track
-# Bottom-plate wiring slows the references at ss_cold and moves the ratios, so the tracks run
+# Bottom-plate wiring slows the references' settling at ss_cold, so the tracks run
 # on met1, away from the plates above, and tracks and buses are spaced beyond the rules.
 set bus 0
 foreach side $sides {

@@ -31,47 +31,60 @@ After PD falls the control waits 24 cycles for the bias lines, then converts con
 
 ## Results
 
-Figures of the CI run of 2026-12-22 on a clean clone (`.ci/run`, which ends with `signoff run signoff/khuphase.toml`: SIGNOFF OPEN, 1641 s in all). A local sign-off run of the same day gave the same figures. Transistor figures are from the schematic netlists of the leaf cells with junction areas and estimated wire loads, the control acting through `d_cosim`. No layout is drawn yet, so no figure is from an extracted layout.
+Figures of the CI run of 2026-12-22 on a clean clone of commit a052f1d (`.ci/run`, 1933 s in all). It ran `signoff run signoff/khuphase_dac.toml` (SIGNOFF PASS, 27 s wall, 81 CPU s) and `signoff run signoff/khuphase.toml` (SIGNOFF OPEN, 1874 s wall, 13752 CPU s). Transistor figures are from the schematic netlists of the leaf cells with junction areas and estimated wire loads, except the DAC array, which is the netlist extracted from its layout by Magic in every run of `signoff/khuphase.toml`. The control acts through `d_cosim`.
 
 | row | limit | tt | ss_cold | ff_hot | from |
 |---|---|---|---|---|---|
-| function_typical, codes right of eight (convert) | at least 8 | 8 | | | transistors |
-| function_corners, codes right of eight (convert) | at least 8 | 8 | 8 | 8 | transistors |
-| function_mismatch, codes right in each of ten samples | at least 8 | 8 in all ten | | | transistors |
-| startup, first two conversions after the supply ramp (wake) | at least 2 | 2 | 2 | 2 | transistors |
-| decode_0 to decode_3, bin centres, 600 mVpp | 8 each | 8 each | 8 each | 8 each | transistors, schematic DAC |
+| function_typical, codes right of eight (convert) | at least 8 | 8 | | | transistors, extracted DAC |
+| function_corners, codes right of eight (convert) | at least 8 | 8 | 8 | 8 | transistors, extracted DAC |
+| function_mismatch, codes right in each of ten samples | at least 8 | 8 in all ten | | | transistors, extracted DAC |
+| startup, first two conversions after the supply ramp (wake) | at least 2 | 2 | 2 | 2 | transistors, extracted DAC |
+| decode_0 to decode_3, bin centres, 600 mVpp | 8 each | 8 each | 8 each | 8 each | transistors, extracted DAC |
 | comp_offset, sigma of 30 samples (mV) | at most 5 | 3.43 | | | schematic |
 | comp_noise (mVrms) | at most 1.0 | 0.318 | 0.282 | 0.348 | transistors, .noise estimate |
-| power (uW) | at most 70 | 33.79 | | | transistors |
+| power (uW) | at most 70 | 43.00 | | | transistors, extracted DAC |
 | sndr (dB) | at least 28 | not built | | | model |
 | sndr_range (dB) | at most 3 | not built | | | model |
 | agreement (deg) | at most 2 | not built | | | model against transistors |
-| decode_900mvpp, octant 0 at 900 mVpp | 8 | 8 | 8 | 8 | transistors |
-| th_settle_900mvpp, 35 ns after the R6 step (mV) | at most 0.4 | 0.374 | 0.348 | 0.313 | schematic |
-| th_low_900mvpp, low follower output (V) | at least 0.25 | 0.443 | 0.374 | 0.508 | schematic |
+| dac_thresholds, threshold shift from the ratios (deg) | at most 2 | 0.0010 | 0.0135 | 0.0014 | extracted DAC |
+| dac_thresholds_budget, the same (deg) | at most 0.3 | 0.0010 | 0.0135 | 0.0014 | extracted DAC |
+| decode_900mvpp, octant 0 at 900 mVpp | 8 | 8 | 8 | 8 | transistors, extracted DAC |
+| th_settle_900mvpp, 35 ns after the R6 step (mV) | at most 0.4 | 0.096 | 0.044 | 0.177 | schematic |
+| th_settle_900mvpp_lowv, the same at 1.62 V (mV) | at most 0.4 | 0.097 | 0.044 | 0.189 | schematic |
+| th_low_900mvpp, low follower output (V) | at least 0.25 | 0.442 | 0.369 | 0.509 | schematic |
+| th_sample_900mvpp, follower at R5 after a track from idle (mV) | at most 0.4 | 0.028 | 0.011 | 0.045 | schematic |
 
-The last three rows are the project's own, from the settling case of the second design review. Until the model exists, the agreement bench prints the transistor thresholds alone: 11.23, 21.69 and 34.95 degrees at tt (ideal 11.31, 21.80 and 34.99).
+The rows from dac_thresholds_budget down are the project's own. The two dac rows are in `signoff/khuphase_dac.toml`, where the array passes DRC in KLayout and Magic and matches its schematic in LVS. Until the model exists, the agreement bench prints the transistor thresholds alone: 11.26, 21.79 and 34.98 degrees at tt on the extracted DAC (ideal 11.31, 21.80 and 34.99), and within 0.05 degrees of those at ss_cold and ff_hot.
 
-The model, the logic bench and reset test, the OpenROAD flow of the control, the DAC layout and the planted faults are not built yet. Each stands in `signoff/pending` with its reason, which CI prints.
+The drawn DAC (`layout/khuphase_dac.tcl`, picture in `doc/khuphase_dac_layout.png`) is 76.2 um by 77.7 um, 5920.7 um2, with 569.1 fF of wiring capacitance in all (khuphase_dac.area_um2 and khuphase_dac.wiring_fF of the same CI run). TOPP and TOPN each carry 83.8 fF of it. Extracted alpha is 0.859, 0.864 and 0.853 at tt, ss_cold and ff_hot (recorded run R9).
+
+Every block's shortest bench also ran once at five corners where the supply, temperature and passive ranges cross (`make crossings`, recorded runs R7 and R8), and every figure there meets its row.
+
+The model, the logic bench and reset test, the OpenROAD flow of the control, the datasheet, the porting note and the faults that need the model or the logic are not built yet. Each stands in `signoff/pending` with its reason, which CI prints. The planted faults built so far are a comparator pair entered with its finger width (caught by comp_offset) and a DAC unit wired to the wrong group in the layout script (caught by LVS).
 
 ## Use
 
-    make sim     # one conversion sequence at typical, prints the codes read
-    make test    # control bench against ideal comparators, then the tcltest tests
+    make sim        # one conversion sequence at typical, prints the codes read
+    make test       # control bench against ideal comparators, then the tcltest tests
+    make layout     # the DAC array into build/layout/khuphase_dac.gds
+    make crossings  # each block's shortest bench at the crossing corners
+    make plots      # the layout picture in doc/
 
-`make` netlists the leaf cells with xschem into `build/` and builds the control into a `d_cosim` library with Verilator. CI (`.ci/run`) builds from source, runs `make test`, then `signoff run signoff/khuphase.toml` whole, and prints the open items.
+`make` netlists the leaf cells with xschem into `build/`, builds the control into a `d_cosim` library with Verilator and draws the DAC array with Magic. CI (`.ci/run`) builds from source, runs `make test`, then `signoff run` whole on `signoff/khuphase_dac.toml` and `signoff/khuphase.toml`, prints the wall and CPU seconds of each, and prints the open items.
 
-The project needs `signoff`, the sign-off command installed on the build machine. It judges every row of the specification at the tt, ss_cold and ff_hot corners and with fixed-seed mismatch. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything failing stands in `signoff/pending`.
+The project needs `signoff`, the sign-off command installed on the build machine. It judges every row of the specification at the tt, ss_cold and ff_hot corners and with fixed-seed mismatch, and the drawn array's DRC, LVS and extraction. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything failing stands in `signoff/pending`.
 
-Other tools: ngspice with `d_cosim`, xschem, Verilator, tclsh with tcltest, make and the sky130A PDK under `$PDK_ROOT`.
+Other tools: ngspice with `d_cosim`, xschem, Verilator, Magic, Netgen, KLayout, tclsh with tcltest, GNU time, make and the sky130A PDK under `$PDK_ROOT`.
 
 ## Departures from the plan
 
 | item | plan | design | reason |
 |---|---|---|---|
-| DAC unit | near 30 fF | 39.6 fF (4.3 um cap_mim_m3_1 square) | alpha 0.861 to 0.870 over the corners with the comparator's input capacitance (recorded run R3) |
-| follower sink | 2 uA tracking, 5 uA from R4 to R8 | 1 uA tracking, 6 uA from R4 to R8 | 0.4 mV within 35 ns after the R6 step at 900 mVpp, same average current (recorded run R6) |
+| DAC unit | near 30 fF | 39.6 fF (4.3 um cap_mim_m3_1 square) | alpha 0.853 to 0.864 over the corners on the extracted array with the comparator's input capacitance (recorded runs R3 and R9) |
+| follower sink | 2 uA tracking, 5 uA from R4 to R8 | 2 uA tracking, 8 uA from R4 to R8 | the follower must reach its level after a track from idle (recorded run R8) and settle after the R6 step at 1.62 V with high capacitance (recorded runs R6 and R8) |
 | follower | nfet_01v8_lvt W=20 L=1 | nfet_01v8_lvt W=40 L=0.5, 0.81 pF hold | same settling case (recorded run R6) |
+| DAC bottom plates | met2 under the array | met1 tracks to met3 buses | less coupling to the plates above, so the references settle faster at ss_cold (failure note on the DAC's settling) |
+| top-plate reset | in the switch row | at the north edge beside the top-plate buses | no long top-plate lines over the bottom-plate buses |
 
 ## Documents
 
