@@ -61,8 +61,10 @@ crossings: netlist cosim
 	tclsh benches/crossings.tcl $(BUILD)/khuphase_crossings.toml
 	signoff validate $(BUILD)/khuphase_crossings.toml
 	@mkdir -p $(BUILD)/crossings; failed=""; \
+	corners=$$(sed -n 's/^name = "\(.*\)"$$/\1/p' $(BUILD)/khuphase_crossings.toml); \
+	test -n "$$corners" || { echo "no crossing corners in $(BUILD)/khuphase_crossings.toml"; exit 1; }; \
 	for bench in comp_cm comp_noise th_track th_settle th_sample dac_ratio dac_drive wake; do \
-	  for corner in ss_cold_nominal_rc ff_hot_lowv ss_cold_low_rc ff_hot_high_rc ff_lowv_high_rc; do \
+	  for corner in $$corners; do \
 	    echo "$$bench $$corner"; \
 	    log=$(BUILD)/crossings/$$bench.$$corner.log; \
 	    if signoff sim $(BUILD)/khuphase_crossings.toml $$bench --corner $$corner > $$log 2>&1; then \
