@@ -1,5 +1,8 @@
 #!/usr/bin/env tclsh
-# threshold phases of octant 0 on the reduced deck: both track-and-holds, bias, DAC_Q and its comparator
+# threshold phases of octant 0 on the reduced deck (both track-and-holds, bias, DAC_Q and its
+# comparator) and on the model with the same stimulus and this corner's parameters
+
+source [file join [file dirname [file normalize [info script]]] model_blocks.tcl]
 
 set amplitude_vpp 0.6
 set window_deg 4.0
@@ -9,18 +12,8 @@ set ratios {0.2 0.4 0.7}
 # cross codes {E,D,C,B,A} of the positive ratios
 array set cross {0.2 00111 0.4 00011 0.7 00001}
 
-proc fail {message} {
-    puts stderr "agreement: $message"
-    exit 1
-}
-
-proc need_env {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {fail "$name is not set"}
-    return $::env($name)
-}
-
 # one conversion's first steps with the DAC held at +k; returns the comparator's decision
-proc decide {folder ratio degrees} {
+proc decide_transistor {folder ratio degrees} {
     global amplitude_vpp cross
     set name [format "k%s_%.4f" [string map {. p} $ratio] $degrees]
     set deck [file join $folder $name.sp]
@@ -112,18 +105,31 @@ print decision
     fail "the decision in $log is $level V, neither low nor high"
 }
 
+# the same trial on the model: systematic offsets, no noise, as in the transistor deck
+proc decide_model {binary params ratio degrees} {
+    global amplitude_vpp cross
+    if {[catch {exec vvp -n $binary +params=$params +no_noise +code=$cross($ratio) \
+            +degrees=$degrees +amplitude=$amplitude_vpp 2>@1} output]} {
+        fail "model trial at k = $ratio, $degrees deg failed: $output"
+    }
+    if {![regexp -line {^decision = ([01])$} $output -> decision]} {
+        fail "no decision from the model at k = $ratio, $degrees deg: $output"
+    }
+    return $decision
+}
+
 # k*I > Q holds below the threshold phase, so the comparator falls through it
-proc bisect {folder ratio} {
+proc bisect {decider ratio} {
     global window_deg steps
     set ideal [expr {atan($ratio) * 180.0 / acos(-1)}]
     set low [expr {$ideal - $window_deg}]
     set high [expr {$ideal + $window_deg}]
-    if {[decide $folder $ratio $low] != 1 || [decide $folder $ratio $high] != 0} {
+    if {[{*}$decider $ratio $low] != 1 || [{*}$decider $ratio $high] != 0} {
         fail "k = $ratio: the threshold is not within $window_deg deg of [format %.3f $ideal] deg"
     }
     for {set step 0} {$step < $steps} {incr step} {
         set middle [expr {($low + $high) / 2.0}]
-        if {[decide $folder $ratio $middle]} {set low $middle} else {set high $middle}
+        if {[{*}$decider $ratio $middle]} {set low $middle} else {set high $middle}
     }
     return [expr {($low + $high) / 2.0}]
 }
@@ -132,27 +138,43 @@ if {[lindex $argv 0] eq "--ratio"} {
     set ratio [lindex $argv 1]
     set folder [file join [need_env SIGNOFF_DIR] k$ratio]
     file mkdir $folder
-    puts [format %.4f [bisect $folder $ratio]]
+    puts [format %.4f [bisect [list decide_transistor $folder] $ratio]]
     exit 0
 }
 
-# the three thresholds in parallel processes
+# the three transistor thresholds in parallel processes, the model's meanwhile
 set script [file normalize [info script]]
 set started [clock milliseconds]
 foreach ratio $ratios {
     set pipe($ratio) [open "|tclsh $script --ratio $ratio 2>@1" r]
 }
+
+set model_folder [file join [need_env SIGNOFF_DIR] model]
+set params [model_parameters $model_folder 1]
+set binary [compile_model $model_folder khuphase_threshold_tb]
+foreach ratio $ratios {
+    set model($ratio) [format %.4f [bisect [list decide_model $binary $params] $ratio]]
+}
+
 foreach ratio $ratios {
     set output [string trim [read $pipe($ratio)]]
     if {[catch {close $pipe($ratio)} message]} {
         fail "k = $ratio: $output $message"
     }
     set found($ratio) [lindex [split $output \n] end]
+    if {![string is double -strict $found($ratio)]} {fail "k = $ratio: no threshold in '$output'"}
 }
+
+set error_deg 0.0
 foreach ratio $ratios {
     set tag [string map {. ""} $ratio]
     set ideal [expr {atan($ratio) * 180.0 / acos(-1)}]
     puts "threshold_k${tag}_deg = $found($ratio)"
     puts "threshold_k${tag}_shift_deg = [format %.4f [expr {$found($ratio) - $ideal}]]"
+    puts "model_threshold_k${tag}_deg = $model($ratio)"
+    set error_deg [expr {max($error_deg, abs($model($ratio) - $found($ratio)))}]
 }
+
+# both bisections end within 8/256 deg of their thresholds
+puts "threshold_err_deg = [format %.4f $error_deg]"
 puts "bisection_seconds = [format %.1f [expr {([clock milliseconds] - $started) / 1000.0}]]"

@@ -1,0 +1,176 @@
+# block simulations behind the real-number model, at the corner of the calling command bench
+
+set model_root [file dirname [file dirname [file normalize [info script]]]]
+
+# comparator mismatch samples of the short offset run, and the processes run at once
+set offset_seeds {1 2 3 4 5 6 7 8 9 10}
+set parallel_runs 4
+
+proc fail {message} {
+    puts stderr "[file rootname [file tail $::argv0]]: $message"
+    exit 1
+}
+
+proc need_env {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {fail "$name is not set"}
+    return $::env($name)
+}
+
+proc read_text {path} {
+    if {[catch {open $path r} handle]} {fail "cannot read $path"}
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+proc write_text {path text} {
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+# a bench deck with the corner's header and netlist in place of its title line; a seed turns on mismatch
+proc write_deck {folder bench {seed ""}} {
+    global model_root
+    file mkdir $folder
+    set lines [split [read_text [file join $model_root benches $bench.sp]] \n]
+    set text "[lindex $lines 0]\n"
+
+    # the first .option seed wins, and the header carries seed 1, so the sample's seed goes ahead of it
+    if {$seed ne ""} {append text ".option seed=$seed\n"}
+    append text ".include \"[need_env SIGNOFF_HEADER]\"\n"
+    if {$seed ne ""} {append text ".param MC_MM_SWITCH=1\n"}
+    append text ".include \"[need_env SIGNOFF_NETLIST]\"\n"
+    append text [join [lrange $lines 1 end] \n]
+    write_text [file join $folder run.sp] $text
+    write_text [file join $folder .spiceinit] "set num_threads=1\n"
+}
+
+# shell commands, each in its own folder, in batches; every one must exit cleanly
+proc run_commands {jobs} {
+    global parallel_runs
+    for {set first 0} {$first < [llength $jobs]} {incr first [expr {2 * $parallel_runs}]} {
+        set pipes {}
+        foreach {folder command} [lrange $jobs $first [expr {$first + 2 * $parallel_runs - 1}]] {
+            lappend pipes $folder [open "|sh -c {cd '$folder' && $command}" r]
+        }
+        foreach {folder pipe} $pipes {
+            read $pipe
+            if {[catch {close $pipe} message]} {fail "failed in $folder: $message"}
+        }
+    }
+}
+
+proc run_decks {folders} {
+    set jobs {}
+    foreach folder $folders {lappend jobs $folder {exec ngspice -b run.sp > run.log 2>&1}}
+    run_commands $jobs
+    foreach folder $folders {
+        set log [read_text [file join $folder run.log]]
+        if {[regexp -line {^(Error.*|.*simulation\(s\) aborted.*|.*Timestep too small.*|error: .*)$} $log line]} {
+            fail "ngspice reported '$line' in $folder/run.log"
+        }
+    }
+}
+
+# "name = number" lines of a log, as a dict
+proc figures_of {path} {
+    set values [dict create]
+    foreach line [split [read_text $path] \n] {
+        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s+=\s+(\S+)\s*$} $line -> name value]
+            && [string is double -strict $value]} {
+            dict set values $name $value
+        }
+    }
+    return $values
+}
+
+proc figure {values name path} {
+    if {![dict exists $values $name]} {fail "no $name in $path"}
+    return [dict get $values $name]
+}
+
+# writes params.txt in folder and returns its path; nominal leaves out the mismatch samples
+# and the noise run, whose parameters are then zero
+proc model_parameters {folder {nominal 0}} {
+    global model_root offset_seeds
+    file mkdir $folder
+    set runs [list dac_ratio th_held comp_offset]
+    if {!$nominal} {lappend runs comp_noise}
+    foreach bench $runs {
+        write_deck [file join $folder $bench] $bench
+    }
+    set folders [lmap bench $runs {file join $folder $bench}]
+    if {!$nominal} {
+        foreach seed $offset_seeds {
+            set sample [file join $folder comp_offset_seed$seed]
+            write_deck $sample comp_offset $seed
+            lappend folders $sample
+        }
+    }
+    run_decks $folders
+
+    # held path
+    set log [file join $folder th_held run.log]
+    set held [figures_of $log]
+    set lines {}
+    foreach level {300 600 900} input {150 300 450} {
+        lappend lines "gain_s_$input [expr {[figure $held held_f4_${level}_mv $log] / $input}]"
+    }
+    foreach level {300 600 900} input {150 300 450} {
+        lappend lines "gain_r_$input [expr {[figure $held held_f5_${level}_mv $log] / $input}]"
+    }
+    lappend lines "cross_s [expr {[figure $held zero_f4_900_mv $log] / 450.0}]"
+    lappend lines "cross_r [expr {[figure $held zero_f5_900_mv $log] / 450.0}]"
+
+    # dac
+    set log [file join $folder dac_ratio run.log]
+    set dac [figures_of $log]
+    foreach name {alpha k_p10 k_m10 k_p07 k_m07 k_p04 k_m04 k_p02 k_m02} {
+        lappend lines "$name [figure $dac $name $log]"
+    }
+    lappend lines "top_offset_v [expr {[figure $dac top_offset_mv $log] / 1000.0}]"
+
+    # comparator
+    set log [file join $folder comp_offset run.log]
+    lappend lines "offset_v [expr {[figure [figures_of $log] offset_mv $log] / 1000.0}]"
+    if {$nominal} {
+        lappend lines "offset_sigma_v 0" "noise_vrms 0"
+    } else {
+        set offsets {}
+        foreach seed $offset_seeds {
+            set log [file join $folder comp_offset_seed$seed run.log]
+            lappend offsets [figure [figures_of $log] offset_mv $log]
+        }
+        set count [llength $offsets]
+        set mean [expr {[tcl::mathop::+ {*}$offsets] / $count}]
+        set sum 0.0
+        foreach value $offsets {set sum [expr {$sum + ($value - $mean) ** 2}]}
+        lappend lines "offset_sigma_v [expr {sqrt($sum / ($count - 1)) / 1000.0}]"
+
+        set noise_folder [file join $folder comp_noise]
+        if {[catch {exec tclsh [file join $model_root meas comp_noise.tcl] \
+                [file join $noise_folder noise.txt] [file join $noise_folder run.log] 2>@1} output]} {
+            fail "comp_noise measurement failed: $output"
+        }
+        write_text [file join $noise_folder post.log] $output
+        set log [file join $noise_folder post.log]
+        lappend lines "noise_vrms [expr {[figure [figures_of $log] noise_mvrms $log] / 1000.0}]"
+    }
+
+    set path [file join $folder params.txt]
+    write_text $path "[join $lines \n]\n"
+    return $path
+}
+
+# the model and the control, compiled into folder
+proc compile_model {folder top} {
+    global model_root
+    set binary [file join $folder $top.vvp]
+    set sources [list [file join $model_root model $top.sv] [file join $model_root model khuphase_analog.sv]]
+    if {$top eq "khuphase_model_tb"} {lappend sources [file join $model_root rtl khuphase_ctrl.sv]}
+    if {[catch {exec iverilog -g2012 -o $binary {*}$sources 2>@1} output]} {
+        fail "iverilog failed: $output"
+    }
+    return $binary
+}

@@ -1,0 +1,185 @@
+`timescale 1ns / 1ps
+
+module khuphase_analog (
+    input  real        vi,
+    input  real        vq,
+    input  logic       track,
+    input  logic       th_en,
+    input  logic       cmp_en,
+    input  logic       dac_rst,
+    input  logic       dac_smp,
+    input  logic [4:0] xi,
+    input  logic [4:0] xq,
+    input  logic [3:0] strobe,
+    output logic [3:0] cmp
+);
+
+  // held path: I_h = g(|I|) I + c Q, at the DAC's sampling edge (s) and at the strobes (r)
+  real gain_s[3], gain_r[3];
+  real cross_s, cross_r;
+
+  // DAC: v_top = alpha (k R - S) + v_top0, k from the cross code
+  real alpha, top_offset;
+  real ratio_p10, ratio_m10, ratio_p07, ratio_m07, ratio_p04, ratio_m04, ratio_p02, ratio_m02;
+
+  // comparators: decision = v_in > v_os + v_n
+  real offset, offset_sigma, noise_rms;
+  real comparator_offset[4];
+  int  noise_seed = 1;
+  bit  noise_on = 1'b1;
+
+  real held_i, held_q;
+  real sample_i, sample_q;
+  bit  sampled = 1'b0;
+
+  // held gains are measured at these differential input levels (V)
+  real amplitude_points[3] = '{0.15, 0.30, 0.45};
+  localparam int  PARAMETER_COUNT = 21;
+
+  // if-else, since Icarus compares strings in a case statement wrongly
+  task automatic set_parameter(input string name, input real value, inout int found);
+    found++;
+    if (name == "gain_s_150") gain_s[0] = value;
+    else if (name == "gain_s_300") gain_s[1] = value;
+    else if (name == "gain_s_450") gain_s[2] = value;
+    else if (name == "gain_r_150") gain_r[0] = value;
+    else if (name == "gain_r_300") gain_r[1] = value;
+    else if (name == "gain_r_450") gain_r[2] = value;
+    else if (name == "cross_s") cross_s = value;
+    else if (name == "cross_r") cross_r = value;
+    else if (name == "alpha") alpha = value;
+    else if (name == "k_p10") ratio_p10 = value;
+    else if (name == "k_m10") ratio_m10 = value;
+    else if (name == "k_p07") ratio_p07 = value;
+    else if (name == "k_m07") ratio_m07 = value;
+    else if (name == "k_p04") ratio_p04 = value;
+    else if (name == "k_m04") ratio_m04 = value;
+    else if (name == "k_p02") ratio_p02 = value;
+    else if (name == "k_m02") ratio_m02 = value;
+    else if (name == "top_offset_v") top_offset = value;
+    else if (name == "offset_v") offset = value;
+    else if (name == "offset_sigma_v") offset_sigma = value;
+    else if (name == "noise_vrms") noise_rms = value;
+    else $fatal(1, "khuphase_analog: unknown parameter '%s'", name);
+  endtask
+
+  // one "name value" pair a line, every parameter exactly once; # starts a comment line
+  task automatic read_parameters(input string path);
+    int handle, count, found;
+    string line, name;
+    real value;
+    handle = $fopen(path, "r");
+    if (handle == 0) $fatal(1, "khuphase_analog: cannot open %s", path);
+    found = 0;
+    while ($fgets(line, handle)) begin
+      if (line.len() == 0 || line[0] == "#" || line[0] == "\n") continue;
+      count = $sscanf(line, "%s %f", name, value);
+      if (count != 2) $fatal(1, "khuphase_analog: unreadable line '%s' in %s", line, path);
+      set_parameter(name, value, found);
+    end
+    $fclose(handle);
+    if (found != PARAMETER_COUNT)
+      $fatal(1, "khuphase_analog: %0d parameters in %s, %0d expected", found, path, PARAMETER_COUNT);
+  endtask
+
+  // each comparator's offset for one fixed draw; draw 0 is the systematic offset alone
+  task automatic set_draw(input int draw);
+    int seed;
+    seed = 7919 * draw + 1;
+    for (int n = 0; n < 4; n++)
+      comparator_offset[n] = offset + (draw == 0 ? 0.0 : offset_sigma * $dist_normal(seed, 0, 1000000) / 1.0e6);
+  endtask
+
+  // gain against |input|, linear between the measured levels and flat beyond them
+  function automatic real gain_at(input bit at_strobe, input real magnitude);
+    real low, high, lower_level, upper_level;
+    int n;
+    if (magnitude <= amplitude_points[0]) return at_strobe ? gain_r[0] : gain_s[0];
+    if (magnitude >= amplitude_points[2]) return at_strobe ? gain_r[2] : gain_s[2];
+    n = magnitude <= amplitude_points[1] ? 0 : 1;
+    low = at_strobe ? gain_r[n] : gain_s[n];
+    high = at_strobe ? gain_r[n+1] : gain_s[n+1];
+    lower_level = amplitude_points[n];
+    upper_level = amplitude_points[n+1];
+    return low + (high - low) * (magnitude - lower_level) / (upper_level - lower_level);
+  endfunction
+
+  function automatic real held_at_sample(input real own, input real other);
+    return gain_at(1'b0, own < 0.0 ? -own : own) * own + cross_s * other;
+  endfunction
+
+  function automatic real held_at_strobe(input real own, input real other);
+    return gain_at(1'b1, own < 0.0 ? -own : own) * own + cross_r * other;
+  endfunction
+
+  function automatic bit measured(input logic [4:0] code);
+    case (code)
+      5'b00000, 5'b11111, 5'b00001, 5'b11110, 5'b00011, 5'b11100, 5'b00111, 5'b11000: return 1'b1;
+      default: return 1'b0;
+    endcase
+  endfunction
+
+  function automatic real ratio_of(input logic [4:0] code);
+    case (code)
+      5'b00000: return ratio_p10;
+      5'b11111: return ratio_m10;
+      5'b00001: return ratio_p07;
+      5'b11110: return ratio_m07;
+      5'b00011: return ratio_p04;
+      5'b11100: return ratio_m04;
+      5'b00111: return ratio_p02;
+      5'b11000: return ratio_m02;
+      default: return 0.0;
+    endcase
+  endfunction
+
+  function automatic real top_plate(input real ratio, input real reference, input real sample);
+    return alpha * (ratio * reference - sample) + top_offset;
+  endfunction
+
+  function automatic logic decide(input int n, input real input_difference);
+    real noise;
+    noise = noise_on ? noise_rms * $dist_normal(noise_seed, 0, 1000000) / 1.0e6 : 0.0;
+    return input_difference > comparator_offset[n] + noise;
+  endfunction
+
+  initial begin
+    string path;
+    int draw;
+    if (!$value$plusargs("params=%s", path)) $fatal(1, "khuphase_analog: no +params=FILE");
+    read_parameters(path);
+    if (!$value$plusargs("draw=%d", draw)) draw = 0;
+    void'($value$plusargs("noise_seed=%d", noise_seed));
+    if ($test$plusargs("no_noise")) noise_on = 1'b0;
+    set_draw(draw);
+    cmp = '0;
+  end
+
+  // track-and-holds sample the input as track falls
+  always @(negedge track) begin
+    held_i = vi;
+    held_q = vq;
+  end
+
+  // top plates float from the end of the reset, so the bottom plates' level there is the sample
+  always @(negedge dac_rst) begin
+    sample_i = held_at_sample(held_i, held_q);
+    sample_q = held_at_sample(held_q, held_i);
+    sampled  = dac_smp && th_en;
+  end
+
+  // a strobe with the blocks off, before a sample or on an unknown cross code decides nothing
+  always @(posedge strobe[0])
+    cmp[0] <= cmp_en && th_en ? decide(0, held_at_strobe(held_i, held_q)) : 1'bx;
+  always @(posedge strobe[1])
+    cmp[1] <= cmp_en && th_en ? decide(1, held_at_strobe(held_q, held_i)) : 1'bx;
+  always @(posedge strobe[2])
+    cmp[2] <= cmp_en && th_en && sampled && measured(xi) && !dac_smp ?
+        decide(2, top_plate(ratio_of(xi), held_at_strobe(held_q, held_i), sample_i)) : 1'bx;
+  always @(posedge strobe[3])
+    cmp[3] <= cmp_en && th_en && sampled && measured(xq) && !dac_smp ?
+        decide(3, top_plate(ratio_of(xq), held_at_strobe(held_i, held_q), sample_q)) : 1'bx;
+
+  always @(posedge dac_rst) sampled = 1'b0;
+
+endmodule
