@@ -9,7 +9,7 @@ XSCHEM := mkdir -p $$HOME/.xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 
 COSIM := $(BUILD)/cosim/khuphase_ctrl_cosim.so
 
-.PHONY: all netlist cosim layout plots test sim crossings model-params clean
+.PHONY: all netlist cosim layout plots model-plots test sim crossings model-params clean
 
 all: netlist cosim layout
 
@@ -35,8 +35,13 @@ $(BUILD)/layout/khuphase_dac.gds: layout/khuphase_dac.tcl
 	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $(CURDIR)/layout/khuphase_dac.tcl > magic.log 2>&1 < /dev/null || { cat magic.log; exit 1; }
 	@test -f $@ || { cat $(BUILD)/layout/magic.log; echo "magic wrote no $@"; exit 1; }
 
-# committed picture of the drawn DAC
-plots: doc/khuphase_dac_layout.png
+# committed pictures: the drawn DAC, and the model's curves from one model run at every corner
+plots: doc/khuphase_dac_layout.png model-plots
+
+model-plots: all
+	command -v gnuplot > /dev/null || apt-get install -y gnuplot-nox
+	signoff sim signoff/khuphase.toml model --out $(BUILD)/signoff/plots.model
+	tclsh doc/plots.tcl $(BUILD)/signoff/plots.model/spec/model doc
 
 doc/khuphase_dac_layout.png: $(BUILD)/layout/khuphase_dac.gds layout/plot.py
 	klayout -zz -r layout/plot.py -rd gds=$< -rd png=$@

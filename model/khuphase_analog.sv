@@ -36,50 +36,52 @@ module khuphase_analog (
   real amplitude_points[3] = '{0.15, 0.30, 0.45};
   localparam int  PARAMETER_COUNT = 21;
 
-  // if-else, since Icarus compares strings in a case statement wrongly
-  task automatic set_parameter(input string name, input real value, inout int found);
-    found++;
-    if (name == "gain_s_150") gain_s[0] = value;
-    else if (name == "gain_s_300") gain_s[1] = value;
-    else if (name == "gain_s_450") gain_s[2] = value;
-    else if (name == "gain_r_150") gain_r[0] = value;
-    else if (name == "gain_r_300") gain_r[1] = value;
-    else if (name == "gain_r_450") gain_r[2] = value;
-    else if (name == "cross_s") cross_s = value;
-    else if (name == "cross_r") cross_r = value;
-    else if (name == "alpha") alpha = value;
-    else if (name == "k_p10") ratio_p10 = value;
-    else if (name == "k_m10") ratio_m10 = value;
-    else if (name == "k_p07") ratio_p07 = value;
-    else if (name == "k_m07") ratio_m07 = value;
-    else if (name == "k_p04") ratio_p04 = value;
-    else if (name == "k_m04") ratio_m04 = value;
-    else if (name == "k_p02") ratio_p02 = value;
-    else if (name == "k_m02") ratio_m02 = value;
-    else if (name == "top_offset_v") top_offset = value;
-    else if (name == "offset_v") offset = value;
-    else if (name == "offset_sigma_v") offset_sigma = value;
-    else if (name == "noise_vrms") noise_rms = value;
-    else $fatal(1, "khuphase_analog: unknown parameter '%s'", name);
-  endtask
+  // if-else, since Icarus compares strings in a case statement wrongly; returns the index set
+  function automatic int set_parameter(input string name, input real value);
+    if (name == "gain_s_150") begin gain_s[0] = value; return 0; end
+    else if (name == "gain_s_300") begin gain_s[1] = value; return 1; end
+    else if (name == "gain_s_450") begin gain_s[2] = value; return 2; end
+    else if (name == "gain_r_150") begin gain_r[0] = value; return 3; end
+    else if (name == "gain_r_300") begin gain_r[1] = value; return 4; end
+    else if (name == "gain_r_450") begin gain_r[2] = value; return 5; end
+    else if (name == "cross_s") begin cross_s = value; return 6; end
+    else if (name == "cross_r") begin cross_r = value; return 7; end
+    else if (name == "alpha") begin alpha = value; return 8; end
+    else if (name == "k_p10") begin ratio_p10 = value; return 9; end
+    else if (name == "k_m10") begin ratio_m10 = value; return 10; end
+    else if (name == "k_p07") begin ratio_p07 = value; return 11; end
+    else if (name == "k_m07") begin ratio_m07 = value; return 12; end
+    else if (name == "k_p04") begin ratio_p04 = value; return 13; end
+    else if (name == "k_m04") begin ratio_m04 = value; return 14; end
+    else if (name == "k_p02") begin ratio_p02 = value; return 15; end
+    else if (name == "k_m02") begin ratio_m02 = value; return 16; end
+    else if (name == "top_offset_v") begin top_offset = value; return 17; end
+    else if (name == "offset_v") begin offset = value; return 18; end
+    else if (name == "offset_sigma_v") begin offset_sigma = value; return 19; end
+    else if (name == "noise_vrms") begin noise_rms = value; return 20; end
+    return -1;
+  endfunction
 
   // one "name value" pair a line, every parameter exactly once; # starts a comment line
   task automatic read_parameters(input string path);
-    int handle, count, found;
+    int handle, count, index;
+    bit [PARAMETER_COUNT-1:0] seen;
     string line, name;
     real value;
     handle = $fopen(path, "r");
     if (handle == 0) $fatal(1, "khuphase_analog: cannot open %s", path);
-    found = 0;
+    seen = '0;
     while ($fgets(line, handle)) begin
       if (line.len() == 0 || line[0] == "#" || line[0] == "\n") continue;
       count = $sscanf(line, "%s %f", name, value);
       if (count != 2) $fatal(1, "khuphase_analog: unreadable line '%s' in %s", line, path);
-      set_parameter(name, value, found);
+      index = set_parameter(name, value);
+      if (index < 0) $fatal(1, "khuphase_analog: unknown parameter '%s' in %s", name, path);
+      if (seen[index]) $fatal(1, "khuphase_analog: parameter '%s' twice in %s", name, path);
+      seen[index] = 1'b1;
     end
     $fclose(handle);
-    if (found != PARAMETER_COUNT)
-      $fatal(1, "khuphase_analog: %0d parameters in %s, %0d expected", found, path, PARAMETER_COUNT);
+    if (!(&seen)) $fatal(1, "khuphase_analog: %0d of %0d parameters in %s", $countones(seen), PARAMETER_COUNT, path);
   endtask
 
   // each comparator's offset for one fixed draw; draw 0 is the systematic offset alone
