@@ -572,3 +572,132 @@ alone (R5). On a 2-core machine the same work needs about 13752 / 2 s of wall ti
 less where two runs share a machine without the contention of eight, so the run is expected near one
 hour, inside the 2-hour limit of CI but past its 30-minute aim. Each of these runs serves a locked
 row or one of the project's rows.
+
+R11 Model at every corner
+-------------------------
+
+``make model-plots`` ran ``signoff sim signoff/khuphase.toml model --out build/signoff/plots.model`` on
+2026-12-23, the model bench at tt, ss_cold and ff_hot, and drew the datasheet's curves from it. At each
+corner the bench runs ``dac_ratio`` on the extracted DAC, ``th_held`` (the held pair differences at F4
+and F5 at 300, 600 and 900 mVpp), ``comp_offset`` nominal and in ten fixed-seed mismatch samples, and
+``comp_noise``, on the schematic netlists of the other cells. The model then converts 2048-point
+records of the phase tone for ten fixed draws of the four comparator offsets, each with its own noise
+seed, and a slow ramp of two turns in 8192 conversions with the systematic offset alone. SNDR figures
+are those of the worst draw. Wall time was about 85 s a corner with four processes at a time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - sndr_db, 600 mVpp, 62.01 kHz
+     - 30.689
+     - 30.708
+     - 30.700
+   * - sndr_span_db, 300 to 900 mVpp
+     - 0.721
+     - 0.692
+     - 0.699
+   * - sndr_span_wide_db, 200 to 900 mVpp
+     - 1.428
+     - 1.393
+     - 1.381
+   * - SNDR at 200, 300, 900 mVpp (dB)
+     - 29.261, 29.968, 30.826
+     - 29.315, 30.016, 30.831
+     - 29.318, 30.001, 30.829
+   * - erbw_khz (the sweep ends at 449.7 kHz)
+     - 449.7
+     - 449.7
+     - 449.7
+   * - dnl_max_lsb, inl_max_lsb
+     - 0.1797, 0.1172
+     - 0.1797, 0.1172
+     - 0.1758, 0.1133
+   * - held gain at F4 and F5, 300 mV input
+     - 0.90178, 0.90136
+     - 0.89813, 0.89792
+     - 0.90545, 0.90491
+   * - alpha
+     - 0.8589
+     - 0.8638
+     - 0.8533
+   * - comparator offset, nominal and sigma of ten samples (mV)
+     - 0.021, 3.07
+     - 0.012, 3.04
+     - 0.029, 3.02
+   * - comparator noise (mVrms)
+     - 0.318
+     - 0.283
+     - 0.347
+
+SNDR stays within 0.06 dB from 62 to 450 kHz at every corner, so the ERBW figure is the end of the
+sweep. The model holds the input as it is at the sampling edge and has no term for the track-mode
+bandwidth of the input switch and hold capacitor (R1 shows 14.1 mV of tracking error on a 281 kHz
+tone at ss_cold), so its ERBW is an upper bound. The DNL comes mostly from the in-octant thresholds
+at atan 0.2, 0.4 and 0.7, which alone give 0.172 LSB (the test ramp with those edges in
+tests/linearity.test).
+
+R12 Agreement of model and transistors
+--------------------------------------
+
+``signoff sim signoff/khuphase.toml agreement --corner tt`` on 2026-12-23. The transistor bisection
+runs the reduced deck on the extracted DAC in three processes while the bench runs ``dac_ratio``,
+``th_held`` and the nominal ``comp_offset`` and bisects the model with the deck's stimulus
+(``model/khuphase_threshold_tb.sv``, systematic offsets, no noise). Both bisections take eight steps
+in a window of 8 degrees.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Threshold
+     - transistors (deg)
+     - model (deg)
+   * - k = 0.2
+     - 11.263
+     - 11.294
+   * - k = 0.4
+     - 21.786
+     - 21.786
+   * - k = 0.7
+     - 34.976
+     - 35.008
+
+threshold_err_deg = 0.0312, with 117.5 s of wall time for the whole bench.
+
+R13 Logic bench, reset test and planted faults
+----------------------------------------------
+
+``tclsh benches/logic.tcl`` on 2026-12-23 ran the control around the model in Icarus with
+``model/khuphase_tt.params`` (written by ``make model-params``), offset draw 1 and noise seed 11: 1606
+conversions at random phases and at amplitudes from 200 to 900 mVpp, between 111 PD pulses of 1 to 30
+cycles. It printed failures = 0, checked = 1280, banded = 326, sequence_errors = 0 and
+reset_unknowns = 0 in 3.9 s. Narrowing the band to 0.6 of its width gave failures at draws 1 and 9,
+and offset draws 1 to 10 and noise seeds 1 to 8 at draw 1 all gave none.
+
+The planted faults were each applied to a copy of the project and run by hand:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Bench and corner
+     - Figure
+   * - ctrl_odd_octant_sign
+     - logic
+     - failures = 303
+   * - ctrl_register_without_reset
+     - logic
+     - reset_unknowns = 5 (the bits of D)
+   * - comp_load_width_length_swapped
+     - comp_offset at tt, ten samples
+     - every sample trips at -16.65 mV, sigma 0.0002 mV
+   * - comp_load_width_length_swapped
+     - model at tt
+     - sndr_span_db = 3.269, sndr_db = 28.058, sndr_span_wide_db = 24.689
+
+With the latch loads' W and L swapped, the comparator row on the offset sigma still passes, since
+every sample shifts alike. The model takes the shift as the systematic offset of all four comparators,
+and its span row fails.

@@ -1,0 +1,288 @@
+khuphase datasheet
+==================
+
+5-bit charge-redistribution phase-domain ADC, 1 MS/s, SKY130
+
+Description
+-----------
+
+khuphase converts the differential I and Q baseband of a low-power FSK/PSK receiver straight into a
+5-bit phase code at 1 MS/s from a 12 MHz clock. It uses the IQ-assisted algorithm of "A 5b 12.9 uW
+Charge-Redistribution Phase Domain ADC for Low Power FSK/PSK Demodulation" (Section II). Four
+comparisons give the octant, and two steps of successive approximation weigh the held I against
+the held Q in two differential unary DACs whose ratios k = 0.2, 0.4 and 0.7 place the in-octant
+thresholds at atan k. No amplitude or arctangent is computed, so the code holds over an input
+amplitude range of 200 to 900 mVpp.
+
+The IP contains two source-follower track-and-holds, two DACs of 20 cap_mim_m3_1 units a side,
+four static latched comparators, a bias cell fed by a 1 uA reference current, and the conversion
+control in synthesised logic. It runs from 1.62 to 1.98 V over -40 to 85 C.
+
+Block diagram
+-------------
+
+::
+
+    IP,IN --[TH_I]--IH--+--> COMP_I1 (I > 0)
+                        +--> DAC_I sample --+
+                        +--> DAC_Q reference |   DAC_I --> COMP_I2 (Q > I, then |I| > k|Q|)
+    QP,QN --[TH_Q]--QH--+--> COMP_Q1 (Q > 0) |
+                        +--> DAC_Q sample ---+   DAC_Q --> COMP_Q2 (-Q > I, then |Q| > k|I|)
+                        +--> DAC_I reference
+    IBIAS, PD --[BIAS]--> VBN, VBP, VCM
+    CLK, PD, 4 decisions --[CTRL]--> TRACK, DAC_RST, DAC_SMP, cross codes, strobes, enables, D[4:0], VALID
+
+Each DAC samples its own channel and takes the other channel's held pair as its reference, so
+the follower gain and level shift cancel in each ratio.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 12 73
+
+   * - Pin
+     - Direction
+     - Function
+   * - VDD, VSS
+     - supply
+     - 1.62 to 1.98 V
+   * - IP, IN
+     - input
+     - differential I, 1.2 V common mode, 200 to 900 mVpp differential
+   * - QP, QN
+     - input
+     - differential Q, as I
+   * - CLK
+     - input
+     - 12 MHz, twelve cycles a conversion
+   * - IBIAS
+     - input
+     - 1 uA into the pin, which sits at 0.64 V at tt
+   * - PD
+     - input
+     - power-down, active high: every block and the bias off, every output low
+   * - D[4:0]
+     - output
+     - phase code, 11.25 degrees a step, counter-clockwise from +I
+   * - VALID
+     - output
+     - high for one cycle from R8 of each conversion
+
+The phase of code D is (D + 1/2) x 11.25 degrees, with code 0 just above +I and code 8 just above +Q.
+
+Timing
+------
+
+After PD falls the control waits 24 cycles for the bias lines, then converts continuously. Rn is
+the rising and Fn the falling clock edge of cycle n of a conversion.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 88
+
+   * - Edge
+     - Event
+   * - R0
+     - track-and-holds track, DAC bottom plates join their own channel, top plates reset to VCM
+   * - R4
+     - input sampled on the hold capacitors (the sampling instant), comparators enabled
+   * - F4
+     - top-plate reset opens, so each DAC holds its sample
+   * - R5
+     - bottom plates switch to the other channel's held pair at k = +1 (DAC_I) and -1 (DAC_Q)
+   * - F5
+     - step 1: all four comparators strobe (I > 0, Q > 0, Q > I, -Q > I)
+   * - R6, F6
+     - step 2: the DAC chosen by the octant switches to k = 0.4 and its comparator strobes
+   * - R7, F7
+     - step 3: k = 0.7 or 0.2, one strobe
+   * - R8
+     - D updated and VALID high; track-and-holds and comparators off; cross codes back to k = +-1
+   * - R9 to R11
+     - VALID low, blocks idle
+
+A strobe is high while CLK is low. The code of the sample taken at R4 appears at R8 of the same
+conversion, 333 ns later.
+
+Electrical characteristics
+--------------------------
+
+VDD = 1.8 V and 27 C at tt, 1.62 V and -40 C at ss_cold (resistors and capacitors high), 1.98 V and
+85 C at ff_hot (low), IBIAS = 1 uA, inputs at 1.2 V common mode through 10 kOhm a pin, 12 MHz clock.
+Min and max are over the three corners, typical is tt. The source column says whether a figure comes
+from the model, from transistors with the schematic netlists of the cells, or from transistors with
+the DAC array extracted from its layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 10 10 10 8 28
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Source and run
+   * - Resolution
+     -
+     - 5
+     -
+     - bit
+     -
+   * - Conversion rate
+     -
+     - 1
+     -
+     - MS/s
+     -
+   * - Codes right at the 32 bin centres, 600 mVpp
+     - 32
+     - 32
+     - 32
+     - of 32
+     - extracted, CI run (decode_0 to decode_3)
+   * - SNDR, 600 mVpp, 62.01 kHz phase tone, worst of ten offset draws
+     - 30.69
+     - 30.69
+     - 30.71
+     - dB
+     - model, R11
+   * - SNDR departure from 600 mVpp, 300 to 900 mVpp
+     - 0.69
+     - 0.72
+     - 0.72
+     - dB
+     - model, R11
+   * - SNDR departure from 600 mVpp, 200 to 900 mVpp
+     - 1.38
+     - 1.43
+     - 1.43
+     - dB
+     - model, R11
+   * - ERBW
+     - 449.7
+     -
+     -
+     - kHz
+     - model, R11, end of the sweep
+   * - DNL, largest
+     - 0.176
+     - 0.180
+     - 0.180
+     - LSB
+     - model, R11
+   * - INL, largest
+     - 0.113
+     - 0.117
+     - 0.117
+     - LSB
+     - model, R11
+   * - In-octant thresholds (ideal 11.31, 21.80, 34.99)
+     -
+     - 11.26, 21.79, 34.98
+     -
+     - deg
+     - extracted, R12
+   * - Model against transistors, thresholds
+     -
+     - 0.031
+     -
+     - deg
+     - model and extracted, R12
+   * - Comparator offset, sigma of 30 samples
+     -
+     - 3.43
+     -
+     - mV
+     - schematic, CI run
+   * - Comparator input-referred noise
+     - 0.282
+     - 0.318
+     - 0.348
+     - mVrms
+     - schematic, .noise estimate, CI run
+   * - DAC top-plate attenuation alpha
+     - 0.853
+     - 0.859
+     - 0.864
+     -
+     - extracted, R9
+   * - Held-path gain, 300 mV input
+     - 0.898
+     - 0.902
+     - 0.905
+     -
+     - schematic, R11
+   * - Analog power, converting
+     -
+     - 43.00
+     -
+     - uW
+     - extracted, CI run (power)
+   * - Logic power, converting
+     -
+     - LOGIC_POWER
+     -
+     - uW
+     - routed logic, R14
+   * - Conversions right after PD falls
+     - 2
+     - 2
+     - 2
+     - first two
+     - extracted, CI run (startup)
+   * - DAC area, drawn
+     -
+     - 5921
+     -
+     - um2
+     - layout, CI run
+
+The CI run is that of 2026-12-22 on commit a052f1d, whose transistor figures the later runs
+repeated. The recorded runs (R9 and later) are described in the recorded runs document. Comparator
+noise is an estimate from .noise, because ngspice has no periodic noise analysis. It integrates the
+latch-node noise with the precharge switch open over the preamplifier's noise bandwidth gm/(4C) and
+divides by its gain.
+
+The model takes the held gain and coupling, alpha, the DAC ratios, the top-plate offset and the
+comparators' offset and noise from block simulations at the corner of the run. It holds the input as
+it is at the sampling edge, with no term for the track-mode bandwidth of the input switch and hold
+capacitor, so its ERBW is an upper bound.
+
+Curves
+------
+
+Codes against input phase, slow ramp at 600 mVpp (model at tt, R11):
+
+.. image:: plot_codes.png
+
+Spectrum of the phase at 600 mVpp, 62.01 kHz tone, 2048 points, first offset draw (model at tt, R11):
+
+.. image:: plot_spectrum.png
+
+SNDR against input amplitude, 62.01 kHz tone (model, R11):
+
+.. image:: plot_sndr_amplitude.png
+
+SNDR against phase tone frequency, 600 mVpp (model, R11):
+
+.. image:: plot_sndr_frequency.png
+
+Layout of the DAC array, 76.2 um by 77.7 um (``layout/khuphase_dac.tcl``):
+
+.. image:: khuphase_dac_layout.png
+
+The curves are made by ``make plots`` (``doc/plots.tcl`` with gnuplot, from a model run at every
+corner, and ``layout/plot.py`` with KLayout).
+
+Integration
+-----------
+
+Drive each input pin through the mixer's output impedance (the benches use 10 kOhm) at 1.2 V common
+mode. The ratio of I to Q carries the phase, so the two channels must have matched gain ahead of the
+converter; a gain error of 1 % between them moves an in-octant threshold by up to 0.29 degrees.
+IBIAS takes 1 uA from a current source into the pin. Read D at the falling edge of VALID or at R9.
+Hold PD high until the supply is up, and allow 24 cycles after PD falls before the first VALID
+(32 rising edges in all from PD falling to the first VALID).
