@@ -9,7 +9,7 @@ XSCHEM := mkdir -p $$HOME/.xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 
 COSIM := $(BUILD)/cosim/khuphase_ctrl_cosim.so
 
-.PHONY: all netlist cosim layout plots model-plots test sim crossings model-params clean
+.PHONY: all netlist cosim layout plots model-plots test sim crossings model-params flow clean
 
 all: netlist cosim layout
 
@@ -81,6 +81,10 @@ crossings: netlist cosim
 	  done; \
 	done; \
 	test -z "$$failed" || { echo "failed:$$failed"; exit 1; }
+
+# routed control logic and its timing, violation and power figures
+flow:
+	tclsh flow/run.tcl
 
 # the model's parameters at typical, from the model bench's own block decks, for the logic bench
 model-params: all

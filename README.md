@@ -31,7 +31,7 @@ After PD falls the control waits 24 cycles for the bias lines, then converts con
 
 ## Results
 
-Figures of the CI run of 2026-12-22 on a clean clone of commit a052f1d (`.ci/run`, 1933 s in all). It ran `signoff run signoff/khuphase_dac.toml` (SIGNOFF PASS, 27 s wall, 81 CPU s) and `signoff run signoff/khuphase.toml` (SIGNOFF OPEN, 1874 s wall, 13752 CPU s). Transistor figures are from the schematic netlists of the leaf cells with junction areas and estimated wire loads, except the DAC array, which is the netlist extracted from its layout by Magic in every run of `signoff/khuphase.toml`. The control acts through `d_cosim`.
+Transistor figures are from the CI run of 2026-12-22 on a clean clone of commit a052f1d (`.ci/run`, 1933 s in all), which ran `signoff run signoff/khuphase_dac.toml` (SIGNOFF PASS) and `signoff run signoff/khuphase.toml`. They come from the schematic netlists of the leaf cells with junction areas and estimated wire loads, except the DAC array, which is the netlist extracted from its layout by Magic in every run of `signoff/khuphase.toml`. The control acts through `d_cosim`. Model, agreement, logic and flow figures are from the recorded runs R11 to R14 of 2026-12-23 (`doc/runs.rst`), made with `signoff sim` and the same benches that CI runs.
 
 | row | limit | tt | ss_cold | ff_hot | from |
 |---|---|---|---|---|---|
@@ -43,9 +43,19 @@ Figures of the CI run of 2026-12-22 on a clean clone of commit a052f1d (`.ci/run
 | comp_offset, sigma of 30 samples (mV) | at most 5 | 3.43 | | | schematic |
 | comp_noise (mVrms) | at most 1.0 | 0.318 | 0.282 | 0.348 | transistors, .noise estimate |
 | power (uW) | at most 70 | 43.00 | | | transistors, extracted DAC |
-| sndr (dB) | at least 28 | not built | | | model |
-| sndr_range (dB) | at most 3 | not built | | | model |
-| agreement (deg) | at most 2 | not built | | | model against transistors |
+| sndr, 600 mVpp, worst of ten offset draws (dB) | at least 28 | 30.689 | 30.708 | 30.700 | model, R11 |
+| sndr_range, departure over 300 to 900 mVpp (dB) | at most 3 | 0.721 | 0.692 | 0.699 | model, R11 |
+| agreement, threshold phases (deg) | at most 2 | 0.031 | | | model against extracted transistors, R12 |
+| erbw (kHz), stretch | at least 150 | 449.7 | 449.7 | 449.7 | model, R11, end of the sweep |
+| sndr_range_wide, 200 to 900 mVpp (dB), stretch | at most 3 | 1.428 | 1.393 | 1.381 | model, R11 |
+| logic_bench, failures | 0 | 0 | | | control around the model, R13 |
+| logic_coverage, conversions checked | at least 1000 | 1280 | | | control around the model, R13 |
+| logic_reset, outputs unknown | 0 | 0 | | | Icarus, R13 |
+| flow_setup, worst setup slack (ns) | at least 0 | FLOW_SETUP | | | routed logic, slow and fast, R14 |
+| flow_hold, worst hold slack (ns) | at least 0 | FLOW_HOLD | | | routed logic, slow and fast, R14 |
+| flow_routing, violations after routing | 0 | FLOW_DRC | | | routed logic, R14 |
+| logic_power (uW), stretch | | FLOW_POWER | | | routed logic at tt, R14 |
+| total_power_uw, goal (uW) | at most 70 | TOTAL_POWER | | | power + logic_power |
 | dac_thresholds, threshold shift from the ratios (deg) | at most 2 | 0.0010 | 0.0135 | 0.0014 | extracted DAC |
 | dac_thresholds_budget, the same (deg) | at most 0.3 | 0.0010 | 0.0135 | 0.0014 | extracted DAC |
 | decode_900mvpp, octant 0 at 900 mVpp | 8 | 8 | 8 | 8 | transistors, extracted DAC |
@@ -54,13 +64,15 @@ Figures of the CI run of 2026-12-22 on a clean clone of commit a052f1d (`.ci/run
 | th_low_900mvpp, low follower output (V) | at least 0.25 | 0.442 | 0.369 | 0.509 | schematic |
 | th_sample_900mvpp, follower at R5 after a track from idle (mV) | at most 0.4 | 0.028 | 0.011 | 0.045 | schematic |
 
-The rows from dac_thresholds_budget down are the project's own. The two dac rows are in `signoff/khuphase_dac.toml`, where the array passes DRC in KLayout and Magic and matches its schematic in LVS. Until the model exists, the agreement bench prints the transistor thresholds alone: 11.26, 21.79 and 34.98 degrees at tt on the extracted DAC (ideal 11.31, 21.80 and 34.99), and within 0.05 degrees of those at ss_cold and ff_hot.
+The rows from dac_thresholds_budget down are the project's own. The two dac rows are in `signoff/khuphase_dac.toml`, where the array passes DRC in KLayout and Magic and matches its schematic in LVS. The agreement bench finds the in-octant thresholds at 11.263, 21.786 and 34.976 degrees on transistors with the extracted DAC at tt (ideal 11.31, 21.80 and 34.99), and at 11.294, 21.786 and 35.008 degrees on the model.
+
+The model (`model/khuphase_analog.sv`) is real-number SystemVerilog of the held path, the two DACs and the four comparators, driven by the unchanged `rtl/khuphase_ctrl.sv` in Icarus. Its `model` bench runs `dac_ratio` on the extracted DAC, `th_held`, `comp_offset` (nominal and ten fixed-seed mismatch samples) and `comp_noise` at the corner of the run, writes their figures to one parameter file, and converts 2048-point phase tones for ten fixed draws of the comparator offsets. `meas/sndr.tcl` takes the SNDR of each record. An ideal 5-bit quantizer reads 31.14 dB on the specified tone, not the 31.4 dB of the 6.02 N + 1.76 dB formula (failure note on the ideal quantizer figure), and the two tests that hold 31.4 dB stay in as listed misses.
 
 The drawn DAC (`layout/khuphase_dac.tcl`, picture in `doc/khuphase_dac_layout.png`) is 76.2 um by 77.7 um, 5920.7 um2, with 569.1 fF of wiring capacitance in all (khuphase_dac.area_um2 and khuphase_dac.wiring_fF of the same CI run). TOPP and TOPN each carry 83.8 fF of it. Extracted alpha is 0.859, 0.864 and 0.853 at tt, ss_cold and ff_hot (recorded run R9).
 
 Every block's shortest bench also ran once at five corners where the supply, temperature and passive ranges cross (`make crossings`, recorded runs R7 and R8), and every figure there meets its row.
 
-The model, the logic bench and reset test, the OpenROAD flow of the control, the datasheet, the porting note and the faults that need the model or the logic are not built yet. Each stands in `signoff/pending` with its reason, which CI prints. The planted faults built so far are a comparator pair entered with its finger width (caught by comp_offset) and a DAC unit wired to the wrong group in the layout script (caught by LVS).
+The planted faults are a comparator pair entered with its finger width (caught by comp_offset), comparator latch loads with W and L swapped (a trip point shifted alike in every sample, which comp_offset's sigma does not see and the model's sndr_range catches), a DAC unit wired to the wrong group in the layout script (caught by LVS), a swapped sign in the odd-octant code of the control (caught by the logic bench) and a register of the control without its reset (caught by the reset test).
 
 ## Use
 
@@ -68,13 +80,14 @@ The model, the logic bench and reset test, the OpenROAD flow of the control, the
     make test       # control bench against ideal comparators, then the tcltest tests
     make layout     # the DAC array into build/layout/khuphase_dac.gds
     make crossings  # each block's shortest bench at the crossing corners
-    make plots      # the layout picture in doc/
+    make model-params  # the model's parameters at typical for the logic bench
+    make plots      # the layout picture and the model's curves in doc/
 
 `make` netlists the leaf cells with xschem into `build/`, builds the control into a `d_cosim` library with Verilator and draws the DAC array with Magic. CI (`.ci/run`) builds from source, runs `make test`, then `signoff run` whole on `signoff/khuphase_dac.toml` and `signoff/khuphase.toml`, prints the wall and CPU seconds of each, and prints the open items.
 
 The project needs `signoff`, the sign-off command installed on the build machine. It judges every row of the specification at the tt, ss_cold and ff_hot corners and with fixed-seed mismatch, and the drawn array's DRC, LVS and extraction. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything failing stands in `signoff/pending`.
 
-Other tools: ngspice with `d_cosim`, xschem, Verilator, Magic, Netgen, KLayout, tclsh with tcltest, GNU time, make and the sky130A PDK under `$PDK_ROOT`.
+Other tools: ngspice with `d_cosim`, xschem, Verilator, Icarus Verilog, Magic, Netgen, KLayout, OpenROAD-flow-scripts with Yosys and OpenROAD under `$FLOW_HOME`, tclsh with tcltest, GNU time, make, gnuplot for `make plots`, and the sky130A PDK under `$PDK_ROOT`.
 
 ## Departures from the plan
 
@@ -88,6 +101,8 @@ Other tools: ngspice with `d_cosim`, xschem, Verilator, Magic, Netgen, KLayout, 
 
 ## Documents
 
+- `doc/datasheet.rst`: the IP's reference manual, with its curves.
+- `doc/porting.rst`: what changed from the published 1.2 V metal-capacitor design, and why.
 - `doc/design_review.rst`: findings of the design reviews, their fixes and the runs that cover them.
 - `doc/runs.rst`: recorded block and whole-circuit runs.
 - `doc/failures/`: design failures met on the way, each with its cause and fix.
