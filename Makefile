@@ -23,9 +23,9 @@ $(BUILD)/%.spice: cells/%.sch $(wildcard cells/*.sym cells/*.sch)
 cosim: $(COSIM)
 
 # vlnggen names the library after its first .v argument and works in the current folder
-$(COSIM): rtl/khuphase_ctrl_cosim.v rtl/khuphase_ctrl.sv
+$(COSIM): rtl/khuphase_ctrl_cosim.v rtl/khuphase_ctrl.sv rtl/khuphase_clock_gate.sv
 	rm -rf $(BUILD)/cosim && mkdir -p $(BUILD)/cosim
-	cd $(BUILD)/cosim && ngspice -b -q vlnggen -- -Wno-fatal $(CURDIR)/rtl/khuphase_ctrl_cosim.v $(CURDIR)/rtl/khuphase_ctrl.sv > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
+	cd $(BUILD)/cosim && ngspice -b -q vlnggen -- -Wno-fatal $(CURDIR)/rtl/khuphase_ctrl_cosim.v $(CURDIR)/rtl/khuphase_ctrl.sv $(CURDIR)/rtl/khuphase_clock_gate.sv > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
 	@test -f $@ || { cat $(BUILD)/cosim/vlnggen.log; echo "vlnggen made no $@"; exit 1; }
 
 layout: $(BUILD)/layout/khuphase_dac.gds
@@ -52,7 +52,7 @@ test: $(BUILD)/tb/khuphase_ctrl_tb
 	@grep -q '^BENCH PASS' $(BUILD)/tb/run.log
 	tclsh tests/all.tcl
 
-$(BUILD)/tb/khuphase_ctrl_tb: tb/khuphase_ctrl_tb.sv rtl/khuphase_ctrl.sv
+$(BUILD)/tb/khuphase_ctrl_tb: tb/khuphase_ctrl_tb.sv rtl/khuphase_ctrl.sv rtl/khuphase_clock_gate.sv
 	@mkdir -p $(BUILD)/tb
 	verilator --binary --timing -Wno-fatal --Mdir $(BUILD)/tb/obj --top-module khuphase_ctrl_tb $^ -o ../khuphase_ctrl_tb > $(BUILD)/tb/build.log 2>&1 || { cat $(BUILD)/tb/build.log; exit 1; }
 

@@ -48,9 +48,9 @@ proc figure {text name log} {
     return $value
 }
 
-set rtl [file join $root rtl khuphase_ctrl.sv]
-set logic [compile $folder logic [list [file join $root tb khuphase_logic_tb.sv] [file join $root model khuphase_analog.sv] $rtl]]
-set reset [compile $folder reset [list [file join $root tb khuphase_reset_tb.sv] $rtl]]
+set rtl [list [file join $root rtl khuphase_ctrl.sv] [file join $root rtl khuphase_clock_gate.sv]]
+set logic [compile $folder logic [list [file join $root tb khuphase_logic_tb.sv] [file join $root model khuphase_analog.sv] {*}$rtl]]
+set reset [compile $folder reset [list [file join $root tb khuphase_reset_tb.sv] {*}$rtl]]
 
 set logic_log [simulate $folder logic $logic [list +params=$params +draw=$draw +noise_seed=$noise_seed]]
 set reset_log [simulate $folder reset $reset {}]

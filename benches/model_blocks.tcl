@@ -168,7 +168,9 @@ proc compile_model {folder top} {
     global model_root
     set binary [file join $folder $top.vvp]
     set sources [list [file join $model_root model $top.sv] [file join $model_root model khuphase_analog.sv]]
-    if {$top eq "khuphase_model_tb"} {lappend sources [file join $model_root rtl khuphase_ctrl.sv]}
+    if {$top eq "khuphase_model_tb"} {
+        lappend sources [file join $model_root rtl khuphase_ctrl.sv] [file join $model_root rtl khuphase_clock_gate.sv]
+    }
     if {[catch {exec iverilog -g2012 -o $binary {*}$sources 2>@1} output]} {
         fail "iverilog failed: $output"
     }

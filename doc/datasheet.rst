@@ -223,7 +223,7 @@ the DAC array extracted from its layout.
      - extracted, CI run (power)
    * - Logic power, converting
      -
-     - LOGIC_POWER
+     - 11.52
      -
      - uW
      - routed logic, R14

@@ -90,7 +90,10 @@ the sign-off configuration.
      - minor
      - Logic budget 20 uW with clock gating of registers that change once a conversion, and a goal on
        analog plus logic power.
-     - Not built yet: the flow and its logic_power_uw are on the pending list.
+     - The flow bench's logic_power_uw and the goal total_power_uw in CI. With the registers of the
+       search, the code and the strobe enables on the kit's clock gate (open in cycles 5 to 8 of each
+       conversion), the routed control draws 11.52 uW at tt, against 31.57 uW ungated (recorded run
+       R14), and the IP 54.52 uW in all.
    * - R12
      - The comp_noise figure depends on the state and band chosen (0.76 mVrms to 1 GHz, 2.4 mVrms to
        10 GHz).
@@ -232,4 +235,22 @@ rows below give each finding with the run or test that covers it.
        noise.
      - agreement in CI. At tt the model's thresholds are 11.294, 21.786 and 35.008 degrees against
        11.263, 21.786 and 34.976 degrees on transistors, 0.031 degrees apart at most.
+   * - L7
+     - Logic power taken with the logic bench's PD pulses would understate continuous conversion.
+     - minor
+     - The flow takes its activity from tb/khuphase_ctrl_activity_tb.sv, 300 conversions in a row
+       after one PD release, with seeded random decisions.
+     - logic_power_uw of the flow bench in CI, recorded run R14.
+   * - L8
+     - The strobes are enables ANDed with the inverted clock, and the enables change as it falls. A
+       simulator without delays cannot see the race.
+     - minor
+     - OpenSTA infers no gated-clock check where the gated clock leaves through a port, so the SDC
+       puts a data check (setup and hold) on each strobe gate, which the flow repairs and the flow
+       bench reports. The clock tree is built without insertion delay, which had put the gates'
+       clock 0.35 ns behind their enables at the fast corner. The registers behind the strobe
+       enables take the kit's clock-gate cell (sky130_fd_sc_hd__dlclkp_1), whose own setup and hold
+       the timing includes.
+     - The project's row flow_gating (gating_slack_ns, 0.323 ns) and flow_setup and flow_hold in CI,
+       recorded run R14 and the failure note on the strobe gates.
 

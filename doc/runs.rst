@@ -701,3 +701,40 @@ The planted faults were each applied to a copy of the project and run by hand:
 With the latch loads' W and L swapped, the comparator row on the offset sigma still passes, since
 every sample shifts alike. The model takes the shift as the systematic offset of all four comparators,
 and its span row fails.
+
+R14 Control through the OpenROAD flow
+-------------------------------------
+
+``tclsh flow/run.tcl`` on 2026-12-23 ran the stock OpenROAD-flow-scripts on ``rtl/khuphase_ctrl.sv``
+(sky130_fd_sc_hd, 12 MHz, slow corner ss at -40 C and 1.60 V, fast corner ff at -40 C and 1.95 V, 5 %
+derate, hold margin 0.1 ns) to a routed GDS, then timed ``6_final.odb`` with the flow's own extracted
+parasitics at both corners and took power at tt with the activity of 300 continuous conversions. The
+flow took 2 min 15 s with two threads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - gated registers
+     - no clock gate
+   * - setup slack, slow and fast (ns)
+     - 3.908, 5.891
+     - 2.457, 5.540
+   * - hold slack, slow and fast (ns)
+     - 0.323, 0.135
+     - 0.345, 0.116
+   * - strobe gates, worst setup or hold slack (ns)
+     - 0.323
+     - 0.359
+   * - violations after detailed routing
+     - 0
+     - 0
+   * - cells, area (um2)
+     - 237, 2537.4
+     - 220, 2324.7
+   * - logic power at tt (uW)
+     - 11.52
+     - 31.57
+
+The column without a clock gate is the first flow of the same RTL before its search registers took
+the kit's clock-gate cell (failure note on the clock power of the routed control).

@@ -3,7 +3,8 @@ export DESIGN_NICKNAME = khuphase_ctrl
 export PLATFORM = sky130hd
 
 FLOW_SOURCE := $(abspath $(dir $(DESIGN_CONFIG)))
-export VERILOG_FILES = $(abspath $(FLOW_SOURCE)/../rtl/khuphase_ctrl.sv)
+# the kit's clock-gate cell in place of the behavioural gate of rtl/
+export VERILOG_FILES = $(abspath $(FLOW_SOURCE)/../rtl/khuphase_ctrl.sv) $(FLOW_SOURCE)/khuphase_clock_gate.v
 export SDC_FILE = $(FLOW_SOURCE)/khuphase_ctrl.sdc
 export SYNTH_HDL_FRONTEND = slang
 

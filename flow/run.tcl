@@ -48,7 +48,7 @@ puts "flow_minutes = [format %.1f [expr {([clock seconds] - $started) / 60.0}]]"
 # activity of continuous conversion
 file mkdir $work/activity
 run $work/activity/compile.log iverilog -g2012 -o $work/activity/bench.vvp \
-  $root/tb/khuphase_ctrl_activity_tb.sv $root/rtl/khuphase_ctrl.sv
+  $root/tb/khuphase_ctrl_activity_tb.sv $root/rtl/khuphase_ctrl.sv $root/rtl/khuphase_clock_gate.sv
 run $work/activity/run.log vvp -n $work/activity/bench.vvp +vcd=$work/activity/khuphase_ctrl.vcd
 set channel [open $work/activity/run.log]
 set simulated [read $channel]

@@ -37,6 +37,7 @@ module khuphase_ctrl #(
   logic       rst_late;
   logic       rst_early;
   logic [3:0] strobe_en;
+  logic       step_enable, step_clk;
 
   // power-down release
   always_ff @(posedge clk or posedge pd) begin
@@ -45,19 +46,30 @@ module khuphase_ctrl #(
   end
   assign rst_n = pd_sync[1];
 
+  // Registers that hold through most of a conversion take a gated clock, which passes the
+  // edges of cycles 5 to 8 and every edge until the first conversion starts.
+  assign step_enable = !running || (next_cycle >= 4'd5 && next_cycle <= 4'd8);
+
+  khuphase_clock_gate step_gate (
+      .clk      (clk),
+      .enable   (step_enable),
+      .gated_clk(step_clk)
+  );
+
   // wait for the bias lines, then twelve cycles a conversion
-  always_ff @(posedge clk or negedge rst_n) begin
+  always_ff @(posedge step_clk or negedge rst_n) begin
     if (!rst_n) begin
       wait_count <= '0;
       running    <= 1'b0;
-      cycle      <= '0;
-    end else begin
-      if (!running) begin
-        wait_count <= wait_count + 5'd1;
-        running    <= starting;
-      end
-      cycle <= next_cycle;
+    end else if (!running) begin
+      wait_count <= wait_count + 5'd1;
+      running    <= starting;
     end
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) cycle <= '0;
+    else cycle <= next_cycle;
   end
 
   assign starting = !running && wait_count == 5'(WAIT_CYCLES - 3);
@@ -98,14 +110,28 @@ module khuphase_ctrl #(
   assign use_q_now     = !(octant_now[0] ^ octant_now[1]);
   assign step_exceeded = exceeded(cmp, use_q, sign_i, sign_q);
 
-  // sequence and successive approximation
+  // sequence
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      track          <= 1'b0;
-      th_en          <= 1'b0;
-      cmp_en         <= 1'b0;
-      dac_smp        <= 1'b0;
-      rst_early      <= 1'b0;
+      track     <= 1'b0;
+      th_en     <= 1'b0;
+      cmp_en    <= 1'b0;
+      dac_smp   <= 1'b0;
+      rst_early <= 1'b0;
+      valid     <= 1'b0;
+    end else begin
+      track     <= active && next_cycle <= 4'd3;
+      th_en     <= active && next_cycle <= 4'd7;
+      cmp_en    <= active && next_cycle >= 4'd4 && next_cycle <= 4'd7;
+      dac_smp   <= active && next_cycle <= 4'd4;
+      rst_early <= active && next_cycle <= 4'd3;
+      valid     <= active && next_cycle == 4'd8;
+    end
+  end
+
+  // strobes and successive approximation, on the gated clock
+  always_ff @(posedge step_clk or negedge rst_n) begin
+    if (!rst_n) begin
       strobe_en      <= '0;
       xi             <= '0;
       xq             <= '0;
@@ -116,15 +142,7 @@ module khuphase_ctrl #(
       octant         <= '0;
       first_exceeded <= 1'b0;
       d              <= '0;
-      valid          <= 1'b0;
     end else begin
-      track     <= active && next_cycle <= 4'd3;
-      th_en     <= active && next_cycle <= 4'd7;
-      cmp_en    <= active && next_cycle >= 4'd4 && next_cycle <= 4'd7;
-      dac_smp   <= active && next_cycle <= 4'd4;
-      rst_early <= active && next_cycle <= 4'd3;
-      valid     <= active && next_cycle == 4'd8;
-
       strobe_en <= '0;
       if (active && next_cycle == 4'd5) strobe_en <= 4'b1111;
       if (running && (next_cycle == 4'd6 || next_cycle == 4'd7)) begin

@@ -51,11 +51,12 @@ Transistor figures are from the CI run of 2026-12-22 on a clean clone of commit 
 | logic_bench, failures | 0 | 0 | | | control around the model, R13 |
 | logic_coverage, conversions checked | at least 1000 | 1280 | | | control around the model, R13 |
 | logic_reset, outputs unknown | 0 | 0 | | | Icarus, R13 |
-| flow_setup, worst setup slack (ns) | at least 0 | FLOW_SETUP | | | routed logic, slow and fast, R14 |
-| flow_hold, worst hold slack (ns) | at least 0 | FLOW_HOLD | | | routed logic, slow and fast, R14 |
-| flow_routing, violations after routing | 0 | FLOW_DRC | | | routed logic, R14 |
-| logic_power (uW), stretch | | FLOW_POWER | | | routed logic at tt, R14 |
-| total_power_uw, goal (uW) | at most 70 | TOTAL_POWER | | | power + logic_power |
+| flow_setup, worst setup slack (ns) | at least 0 | 3.908 | | | routed logic, slow and fast, R14 |
+| flow_hold, worst hold slack (ns) | at least 0 | 0.135 | | | routed logic, slow and fast, R14 |
+| flow_routing, violations after routing | 0 | 0 | | | routed logic, R14 |
+| logic_power (uW), stretch | | 11.52 | | | routed logic at tt, R14 |
+| flow_gating, strobe gates' setup and hold slack (ns) | at least 0 | 0.323 | | | routed logic, slow and fast, R14 |
+| total_power_uw, goal (uW) | at most 70 | 54.52 | | | power + logic_power |
 | dac_thresholds, threshold shift from the ratios (deg) | at most 2 | 0.0010 | 0.0135 | 0.0014 | extracted DAC |
 | dac_thresholds_budget, the same (deg) | at most 0.3 | 0.0010 | 0.0135 | 0.0014 | extracted DAC |
 | decode_900mvpp, octant 0 at 900 mVpp | 8 | 8 | 8 | 8 | transistors, extracted DAC |
