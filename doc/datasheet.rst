@@ -186,11 +186,11 @@ the DAC array extracted from its layout.
      - deg
      - extracted, R12
    * - Model against transistors, thresholds
-     -
+     - 0.000
      - 0.031
-     -
+     - 0.063
      - deg
-     - model and extracted, R12
+     - model and extracted, R12 and CI run
    * - Comparator offset, sigma of 30 samples
      -
      - 3.43
@@ -240,8 +240,8 @@ the DAC array extracted from its layout.
      - um2
      - layout, CI run
 
-The CI run is that of 2026-12-22 on commit a052f1d, whose transistor figures the later runs
-repeated. The recorded runs (R9 and later) are described in the recorded runs document. Comparator
+The CI run is that of 2026-12-23 on commit 969b964, whose model, logic and flow figures equal
+those of the recorded runs named beside them. The recorded runs (R9 and later) are described in the recorded runs document. Comparator
 noise is an estimate from .noise, because ngspice has no periodic noise analysis. It integrates the
 latch-node noise with the precharge switch open over the preamplifier's noise bandwidth gm/(4C) and
 divides by its gain.
@@ -249,7 +249,9 @@ divides by its gain.
 The model takes the held gain and coupling, alpha, the DAC ratios, the top-plate offset and the
 comparators' offset and noise from block simulations at the corner of the run. It holds the input as
 it is at the sampling edge, with no term for the track-mode bandwidth of the input switch and hold
-capacitor, so its ERBW is an upper bound.
+capacitor, so its ERBW is an upper bound. It takes the held reference at the first strobe for all
+three steps, and leaves out the follower's settling after the R6 step, which is under 0.19 mV at
+every corner (CI run, th_settle_900mvpp and th_settle_900mvpp_lowv).
 
 Curves
 ------

@@ -175,7 +175,7 @@ rows below give each finding with the run or test that covers it.
      - CI prints the wall and CPU seconds of each sign-off run (GNU time, children included). The
        whole-circuit runs are those that rows need (convert, wake, decode_0 to decode_3, power and
        decode_900mvpp). The DAC's ratio row runs on the array alone.
-     - CI's own output, recorded run R10.
+     - CI's own output, recorded runs R10 and R15.
    * - V4
      - The leaf schematics join every pin by a net label, so no signal path can be followed.
      - minor

@@ -738,3 +738,33 @@ flow took 2 min 15 s with two threads.
 
 The column without a clock gate is the first flow of the same RTL before its search registers took
 the kit's clock-gate cell (failure note on the clock power of the routed control).
+
+R15 CI run time with the model, the logic and the flow
+------------------------------------------------------
+
+The CI run of 2026-12-23 on a clean clone of commit 969b964, on the 8-core build machine, took 2173 s
+in all. Both configurations ended SIGNOFF PASS with an empty pending list.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Wall (s)
+     - CPU (s)
+   * - signoff run signoff/khuphase_dac.toml
+     - 23
+     - 66
+   * - signoff run signoff/khuphase.toml
+     - 2119
+     - 15651
+
+Beside R10 the converter's run gained the model bench at three corners, the model's bisection in
+the agreement bench, the logic bench, the flow (about 2.5 min of wall time on two threads) and the
+faults on the model and the control (198 s for the four faults). Against R10 it took 1899 CPU s
+more. By the reckoning of R10, a 2-core machine needs about 15651 / 2 s at this load and less
+without the contention of eight runs, so the run is expected near 65 to 70 minutes, inside the
+2-hour limit of CI and past its 30-minute aim.
+
+The planted faults read: ctrl_odd_octant_sign 303 failures, ctrl_register_without_reset 5 unknown
+outputs, comp_pair_finger_width 5.709 mV of offset sigma, and comp_load_width_length_swapped
+sndr_span_db from 1.268 to 3.269 dB over the three corners, outside the limit at two of them.

@@ -31,7 +31,7 @@ After PD falls the control waits 24 cycles for the bias lines, then converts con
 
 ## Results
 
-Transistor figures are from the CI run of 2026-12-22 on a clean clone of commit a052f1d (`.ci/run`, 1933 s in all), which ran `signoff run signoff/khuphase_dac.toml` (SIGNOFF PASS) and `signoff run signoff/khuphase.toml`. They come from the schematic netlists of the leaf cells with junction areas and estimated wire loads, except the DAC array, which is the netlist extracted from its layout by Magic in every run of `signoff/khuphase.toml`. The control acts through `d_cosim`. Model, agreement, logic and flow figures are from the recorded runs R11 to R14 of 2026-12-23 (`doc/runs.rst`), made with `signoff sim` and the same benches that CI runs.
+Figures are from the CI run of 2026-12-23 on a clean clone of commit 969b964 (`.ci/run`, 2173 s in all), which ran `signoff run signoff/khuphase_dac.toml` (SIGNOFF PASS, 23 s wall, 66 CPU s) and `signoff run signoff/khuphase.toml` (SIGNOFF PASS, 2119 s wall, 15651 CPU s). Its transistor figures equal those of the CI run of 2026-12-22 on commit a052f1d, before the control's clock gate. Transistor figures come from the schematic netlists of the leaf cells with junction areas and estimated wire loads, except the DAC array, which is the netlist extracted from its layout by Magic in every run of `signoff/khuphase.toml`. The control acts through `d_cosim`. The same model, logic and flow figures were first recorded with `signoff sim` in runs R11 to R14 (`doc/runs.rst`).
 
 | row | limit | tt | ss_cold | ff_hot | from |
 |---|---|---|---|---|---|
@@ -43,20 +43,20 @@ Transistor figures are from the CI run of 2026-12-22 on a clean clone of commit 
 | comp_offset, sigma of 30 samples (mV) | at most 5 | 3.43 | | | schematic |
 | comp_noise (mVrms) | at most 1.0 | 0.318 | 0.282 | 0.348 | transistors, .noise estimate |
 | power (uW) | at most 70 | 43.00 | | | transistors, extracted DAC |
-| sndr, 600 mVpp, worst of ten offset draws (dB) | at least 28 | 30.689 | 30.708 | 30.700 | model, R11 |
-| sndr_range, departure over 300 to 900 mVpp (dB) | at most 3 | 0.721 | 0.692 | 0.699 | model, R11 |
-| agreement, threshold phases (deg) | at most 2 | 0.031 | | | model against extracted transistors, R12 |
-| erbw (kHz), stretch | at least 150 | 449.7 | 449.7 | 449.7 | model, R11, end of the sweep |
-| sndr_range_wide, 200 to 900 mVpp (dB), stretch | at most 3 | 1.428 | 1.393 | 1.381 | model, R11 |
-| logic_bench, failures | 0 | 0 | | | control around the model, R13 |
-| logic_coverage, conversions checked | at least 1000 | 1280 | | | control around the model, R13 |
-| logic_reset, outputs unknown | 0 | 0 | | | Icarus, R13 |
-| flow_setup, worst setup slack (ns) | at least 0 | 3.908 | | | routed logic, slow and fast, R14 |
-| flow_hold, worst hold slack (ns) | at least 0 | 0.135 | | | routed logic, slow and fast, R14 |
-| flow_routing, violations after routing | 0 | 0 | | | routed logic, R14 |
-| logic_power (uW), stretch | | 11.52 | | | routed logic at tt, R14 |
-| flow_gating, strobe gates' setup and hold slack (ns) | at least 0 | 0.323 | | | routed logic, slow and fast, R14 |
-| total_power_uw, goal (uW) | at most 70 | 54.52 | | | power + logic_power |
+| sndr, 600 mVpp, worst of ten offset draws (dB) | at least 28 | 30.689 | 30.708 | 30.700 | model |
+| sndr_range, departure over 300 to 900 mVpp (dB) | at most 3 | 0.721 | 0.692 | 0.699 | model |
+| agreement, threshold phases (deg) | at most 2 | 0.031 | 0.063 | 0.000 | model against extracted transistors |
+| erbw (kHz), stretch | at least 150 | 449.7 | 449.7 | 449.7 | model, end of the sweep |
+| sndr_range_wide, 200 to 900 mVpp (dB), stretch | at most 3 | 1.428 | 1.393 | 1.381 | model |
+| logic_bench, failures | 0 | 0 | | | control around the model |
+| logic_coverage, conversions checked | at least 1000 | 1280 | | | control around the model |
+| logic_reset, outputs unknown | 0 | 0 | | | Icarus |
+| flow_setup, worst setup slack (ns) | at least 0 | 3.908 | | | routed logic, slow and fast |
+| flow_hold, worst hold slack (ns) | at least 0 | 0.135 | | | routed logic, slow and fast |
+| flow_routing, violations after routing | 0 | 0 | | | routed logic |
+| logic_power (uW), stretch | | 11.52 | | | routed logic at tt |
+| flow_gating, strobe gates' setup and hold slack (ns) | at least 0 | 0.323 | | | routed logic, slow and fast |
+| total_power_uw, goal (uW) | at most 70 | 54.524 | | | power + logic_power |
 | dac_thresholds, threshold shift from the ratios (deg) | at most 2 | 0.0010 | 0.0135 | 0.0014 | extracted DAC |
 | dac_thresholds_budget, the same (deg) | at most 0.3 | 0.0010 | 0.0135 | 0.0014 | extracted DAC |
 | decode_900mvpp, octant 0 at 900 mVpp | 8 | 8 | 8 | 8 | transistors, extracted DAC |
