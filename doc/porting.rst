@@ -8,15 +8,15 @@ comparators, and successive approximation after the octant decision. The publish
 built in a 0.18 um process from a 1.2 V supply with 2.4 fF metal-metal unit capacitors. khuphase runs
 from 1.62 to 1.98 V on SKY130 with the kit's MIM capacitor, takes its I and Q at a 1.2 V common mode,
 and must decode right at every corner from -40 to 85 C. The changes below follow from those
-differences. Figures name the run that made them (CI run of the release, the recorded runs of
-the design, or `signoff sim`).
+differences. Each figure names the run that made them: the CI run named in the README, a
+recorded run of the design, or a `signoff sim` run.
 
 Unit capacitor
 --------------
 
 The published unit is a 2.4 fF plate in metal 5, about 50 fF at each comparator input node. On
-SKY130 the only matched capacitor of the kit is ``cap_mim_m3_1`` at 2 fF/um2 with a mismatch of
-0.47 % over the square root of the area in um2. The unit is a 4.3 um square of 39.6 fF, so one
+SKY130 the DAC units are the kit's ``cap_mim_m3_1``, at 2 fF/um2 with a mismatch of 0.47 % over
+the square root of the area in um2. The unit is a 4.3 um square of 39.6 fF, so one
 side of a DAC is 0.79 pF and the unit mismatch is 0.11 %.
 
 The size is set by the comparator, not by the matching. A pair with an offset sigma near 3 mV needs
@@ -31,8 +31,7 @@ capacitance in all, 83.8 fF of it on each top plate.
 Common-mode window
 ------------------
 
-I and Q arrive at 1.2 V common mode, 0.6 V below the lowest supply. The published T/H input
-switch is complementary. At ss_cold and 1.62 V with the low input pin at 0.975 V, an NMOS switch
+I and Q arrive at 1.2 V common mode, 0.42 V below the lowest supply. At ss_cold and 1.62 V with the low input pin at 0.975 V, an NMOS switch
 has 0.27 V of gate drive against 0.76 V of threshold, and a standard PMOS needs about 1.23 V of
 source-gate voltage with body effect. The input switch is therefore a ``pfet_01v8_lvt`` alone,
 sized for 1.8 kOhm at ss_cold, with its well at VDD (design review R1).
@@ -71,10 +70,12 @@ corner and at 1.62 V (CI run, ``th_settle_900mvpp`` and ``th_settle_900mvpp_lowv
 Each DAC samples its own channel against the other's held pair
 -------------------------------------------------------------
 
-In the published design DAC_I samples I and compares it with the held Q. khuphase keeps this,
-and both DACs take their references from the other channel's held pair rather than from a fixed
-reference. The follower gain and level shift then appear in both the sample and the reference of
-every ratio and cancel. The residue is the difference between the held level at the DAC's sampling
+In the published design the capacitor network of DAC_I takes I itself and weighs it against the
+held Q_H of the other channel's T/H, and the two have different common modes (Section III). In
+khuphase each DAC samples its own channel from that channel's follower outputs, and takes the other
+channel's held pair as its reference. Both sides of every ratio then pass through the same kind of
+follower, so the follower gain and level shift appear in the sample and in the reference and
+cancel, and the top plates see one common mode. The residue is the difference between the held level at the DAC's sampling
 edge (F4, where the top plates start to float) and at the strobes, 0.03 % at tt and 0.1 % at
 900 mVpp (``th_held``), and a 0.1 % coupling from one channel into the other's reference at the
 strobe. The model carries both. The thresholds found by bisection on transistors with the extracted
@@ -84,8 +85,8 @@ the model finds the same within 0.031 degrees (``signoff sim signoff/khuphase.to
 Bias distribution
 -----------------
 
-khuphase takes one 1 uA input current (IBIAS) and mirrors it to the track-and-hold sinks (VBN), the comparator tails (VBP) and
-the top-plate reset level (VCM). The cascode sits at the input alone: IBIAS enters a low-voltage
+khuphase takes one 1 uA input current (IBIAS) and mirrors it to the track-and-hold sinks (VBN),
+the comparator tails (VBP) and the top-plate reset level (VCM). The cascode sits at the input alone: IBIAS enters a low-voltage
 cascode, so the pin stays near 0.64 V at tt (CI run, ``power``), and the unit device sees the same
 drain voltage as the sinks. The branches to the blocks are simple mirrors, because a cascode in
 each branch would take the headroom that the low follower outputs and the comparator tail at
