@@ -8,7 +8,7 @@ comparators, and successive approximation after the octant decision. The publish
 built in a 0.18 um process from a 1.2 V supply with 2.4 fF metal-metal unit capacitors. khuphase runs
 from 1.62 to 1.98 V on SKY130 with the kit's MIM capacitor, takes its I and Q at a 1.2 V common mode,
 and must decode right at every corner from -40 to 85 C. The changes below follow from those
-differences. Each figure names the run that made them: the CI run named in the README, a
+differences. Each figure names the run that made it: the CI run named in the README, a
 recorded run of the design, or a `signoff sim` run.
 
 Unit capacitor
