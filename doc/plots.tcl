@@ -3,39 +3,24 @@
 # (RUN_FOLDER holds a folder a corner, as signoff sim signoff/khuphase.toml model leaves them)
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root benches model_blocks.tcl]
 source [file join $root meas sndr.tcl]
 
 set corners {tt ss_cold ff_hot}
-set amplitudes {200 300 450 600 750 900}
 set spectrum_record d1_a600.txt
 set ramp_turns 2
-set ramp_points 8192
 
-proc fail {message} {
-    puts stderr "plots: $message"
-    exit 1
-}
-
-proc read_lines {path} {
-    if {[catch {open $path r} handle]} {fail "cannot read $path"}
-    set lines [split [string trim [read $handle]] \n]
-    close $handle
-    return $lines
-}
-
-proc write_text {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
+# a record of codes, checked as the SNDR script checks it
+proc codes_of {path} {
+    if {[catch {sndr::read_codes $path} codes]} {fail $codes}
+    return $codes
 }
 
 # "name = number" lines of a corner's command log
 proc figures {folder} {
-    set values [dict create]
-    foreach line [read_lines [file join $folder command.log]] {
-        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {dict set values $name $value}
-    }
-    if {![dict exists $values sndr_db]} {fail "no sndr_db in $folder/command.log"}
+    set log [file join $folder command.log]
+    set values [figures_of $log]
+    figure $values sndr_db $log
     return $values
 }
 
@@ -50,10 +35,10 @@ file mkdir $data
 set style "set terminal pngcairo size 640,400 font 'sans,10' noenhanced\nset grid\n"
 
 # codes against input phase, first turn of the slow ramp at typical
-set codes [read_lines [file join $run tt records ramp.txt]]
+set codes [codes_of [file join $run tt records ramp.txt]]
+set ramp_points [llength $codes]
 set lines {}
-set per_turn [expr {$ramp_points / $ramp_turns}]
-for {set n 0} {$n < $per_turn} {incr n} {
+for {set n 0} {$n < $ramp_points / $ramp_turns} {incr n} {
     lappend lines "[expr {360.0 * $ramp_turns * ($n + 0.5) / $ramp_points}] [lindex $codes $n]"
 }
 write_text [file join $data codes.txt] "[join $lines \n]\n"
@@ -68,9 +53,9 @@ set ytics 4
 plot '[file join $data codes.txt]' with steps lw 1.5 title 'model, tt, 600 mVpp'"
 
 # spectrum of the phase at 600 mVpp, first offset draw at typical
-set values [sndr::phases [read_lines [file join $run tt records $spectrum_record]]]
+set values [sndr::phases [codes_of [file join $run tt records $spectrum_record]]]
 set power [sndr::spectrum $values]
-set tone [lindex [lsort -real -decreasing -index 1 [lmap p [lrange $power 1 end] {list 0 $p}]] 0 1]
+set tone [tcl::mathfunc::max {*}[lrange $power 1 end]]
 set lines {}
 set bin 0
 foreach value $power {
@@ -95,13 +80,14 @@ set frequency_plot {}
 foreach corner $corners {
     set values [figures [file join $run $corner]]
     set lines {}
-    foreach amplitude $amplitudes {
-        lappend lines "$amplitude [dict get $values sndr_${amplitude}mvpp_db]"
+    foreach name [dict keys $values sndr_*mvpp_db] {
+        regexp {sndr_(\d+)mvpp_db} $name -> amplitude
+        lappend lines "$amplitude [dict get $values $name]"
     }
-    write_text [file join $data amplitude_$corner.txt] "[join $lines \n]\n"
+    write_text [file join $data amplitude_$corner.txt] "[join [lsort -real -index 0 $lines] \n]\n"
     lappend amplitude_plot "'[file join $data amplitude_$corner.txt]' with linespoints title '$corner'"
     set lines {}
-    foreach name [lsort -dictionary [dict keys $values sndr_*khz_db]] {
+    foreach name [dict keys $values sndr_*khz_db] {
         regexp {sndr_(\d+)khz_db} $name -> frequency
         lappend lines "$frequency [dict get $values $name]"
     }
