@@ -28,22 +28,37 @@ $(COSIM): rtl/khuphase_ctrl_cosim.v rtl/khuphase_ctrl.sv rtl/khuphase_clock_gate
 	cd $(BUILD)/cosim && ngspice -b -q vlnggen -- -Wno-fatal $(CURDIR)/rtl/khuphase_ctrl_cosim.v $(CURDIR)/rtl/khuphase_ctrl.sv $(CURDIR)/rtl/khuphase_clock_gate.sv > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
 	@test -f $@ || { cat $(BUILD)/cosim/vlnggen.log; echo "vlnggen made no $@"; exit 1; }
 
-layout: $(BUILD)/layout/khuphase_dac.gds
+LAYOUTS := khuphase_dac
+layout: $(LAYOUTS:%=$(BUILD)/layout/%.gds)
 
-$(BUILD)/layout/khuphase_dac.gds: layout/khuphase_dac.tcl
-	rm -rf $(BUILD)/layout && mkdir -p $(BUILD)/layout
-	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $(CURDIR)/layout/khuphase_dac.tcl > magic.log 2>&1 < /dev/null || { cat magic.log; exit 1; }
-	@test -f $@ || { cat $(BUILD)/layout/magic.log; echo "magic wrote no $@"; exit 1; }
+# internal nets that benches probe, which the extracted netlists must keep by name
+NAMED_NETS_khuphase_comp := xp xn
+NAMED_NETS_khuphase_th := hp hn sap
+
+# each cell drawn in its own folder; a named net missing after extraction fails the build
+$(BUILD)/layout/%.gds: layout/%.tcl layout/common.tcl
+	rm -rf $(BUILD)/layout/$* && mkdir -p $(BUILD)/layout/$*
+	cd $(BUILD)/layout/$* && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $(CURDIR)/layout/$*.tcl > magic.log 2>&1 < /dev/null || { cat magic.log; exit 1; }
+	@test -f $(BUILD)/layout/$*/$*.gds || { cat $(BUILD)/layout/$*/magic.log; echo "magic wrote no $*.gds"; exit 1; }
+	@grep -q '^magic drc errors: ' $(BUILD)/layout/$*/magic.log || { echo "no drc count in $(BUILD)/layout/$*/magic.log"; exit 1; }
+	mv $(BUILD)/layout/$*/$*.gds $@
+	@if [ -n "$(NAMED_NETS_$*)" ]; then \
+	  signoff extract signoff/$*.toml $* > $(BUILD)/layout/$*/extract.log 2>&1 || true; \
+	  test -s $(BUILD)/extracted/$*.spice || { cat $(BUILD)/layout/$*/extract.log; echo "no extracted netlist of $*"; rm -f $@; exit 1; }; \
+	  for net in $(NAMED_NETS_$*); do \
+	    grep -qiE "(^|[ =])$$net( |$$)" $(BUILD)/extracted/$*.spice || { echo "net $$net is not named in $(BUILD)/extracted/$*.spice"; rm -f $@; exit 1; }; \
+	  done; \
+	fi
 
 # committed pictures: the drawn DAC, and the model's curves from one model run at every corner
-plots: doc/khuphase_dac_layout.png model-plots
+plots: $(LAYOUTS:%=doc/%_layout.png) model-plots
 
 model-plots: all
 	command -v gnuplot > /dev/null || apt-get install -y gnuplot-nox
 	signoff sim signoff/khuphase.toml model --out $(BUILD)/signoff/plots.model
 	tclsh doc/plots.tcl $(BUILD)/signoff/plots.model/spec/model doc
 
-doc/khuphase_dac_layout.png: $(BUILD)/layout/khuphase_dac.gds layout/plot.py
+doc/%_layout.png: $(BUILD)/layout/%.gds layout/plot.py
 	klayout -zz -r layout/plot.py -rd gds=$< -rd png=$@
 
 # control logic against ideal comparators, then every tcltest file

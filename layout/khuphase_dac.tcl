@@ -1,37 +1,4 @@
-drc off
-
-proc um {v} {return [format %.3fum $v]}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
-
-proc pad {layer x y w {h {}}} {
-    if {$h eq {}} {set h $w}
-    rect $layer [expr {$x - $w/2.}] [expr {$y - $h/2.}] [expr {$x + $w/2.}] [expr {$y + $h/2.}]
-}
-
-# via stack between levels 0 (li) and 4 (met4)
-proc stack {x y from to} {
-    set metal {locali m1 m2 m3 m4}
-    set metalsize {0.33 0.32 0.38 0.5 0.5}
-    set cut {mcon via1 via2 via3}
-    set cutsize {0.17 0.26 0.28 0.32}
-    for {set l $from} {$l <= $to} {incr l} {pad [lindex $metal $l] $x $y [lindex $metalsize $l]}
-    for {set l $from} {$l < $to} {incr l} {pad [lindex $cut $l] $x $y [lindex $cutsize $l]}
-}
-
-proc place {cell x y} {
-    box values 0 0 0 0
-    getcell $cell child 0 0 parent [um $x] [um $y]
-}
-
-proc pin {name layer x1 y1 x2 y2} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    label $name c $layer
-    port make
-}
+source [file join [file dirname [info script]] common.tcl]
 
 # unit plan, rows from south, columns from west; P columns carry TOPP
 set plan {
@@ -298,17 +265,4 @@ foreach g $groups {
 pin TOPP m3 [expr {$x(1) + 1.6}] [expr {$ytopp - 0.3}] [expr {$x(1) + 2.2}] [expr {$ytopp + 0.3}]
 pin TOPN m3 [expr {$x(1) + 1.6}] [expr {$ytopn - 0.3}] [expr {$x(1) + 2.2}] [expr {$ytopn + 0.3}]
 
-select top cell
-units microns
-puts "cell size: [box width] um x [box height] um"
-drc on
-drc check
-drc catchup
-set errors 0
-foreach {why boxes} [drc listall why] {
-    puts "drc: $why"
-    incr errors [llength $boxes]
-}
-puts "magic drc errors: $errors"
-gds write khuphase_dac
-quit -noprompt
+finish khuphase_dac

@@ -1,0 +1,60 @@
+# drawing procs shared by the layout scripts; coordinates in um
+
+drc off
+
+proc um {v} {return [format %.3fum $v]}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+proc pad {layer x y w {h {}}} {
+    if {$h eq {}} {set h $w}
+    rect $layer [expr {$x - $w/2.}] [expr {$y - $h/2.}] [expr {$x + $w/2.}] [expr {$y + $h/2.}]
+}
+
+# via stack between levels 0 (li) and 4 (met4)
+proc stack {x y from to} {
+    set metal {locali m1 m2 m3 m4}
+    set metalsize {0.33 0.32 0.38 0.5 0.5}
+    set cut {mcon via1 via2 via3}
+    set cutsize {0.17 0.26 0.28 0.32}
+    for {set l $from} {$l <= $to} {incr l} {pad [lindex $metal $l] $x $y [lindex $metalsize $l]}
+    for {set l $from} {$l < $to} {incr l} {pad [lindex $cut $l] $x $y [lindex $cutsize $l]}
+}
+
+proc place {cell x y} {
+    box values 0 0 0 0
+    getcell $cell child 0 0 parent [um $x] [um $y]
+}
+
+proc pin {name layer x1 y1 x2 y2} {
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    label $name c $layer
+    port make
+}
+
+# an internal net named for the benches that probe it
+proc name {net layer x y} {
+    box values [um $x] [um $y] [um $x] [um $y]
+    label $net c $layer
+}
+
+# Magic's full rules on the top cell, then the GDS
+proc finish {cell} {
+    select top cell
+    units microns
+    puts "cell size: [box width] um x [box height] um"
+    drc on
+    drc check
+    drc catchup
+    set errors 0
+    foreach {why boxes} [drc listall why] {
+        puts "drc: $why"
+        incr errors [llength $boxes]
+    }
+    puts "magic drc errors: $errors"
+    gds write $cell
+    quit -noprompt
+}
