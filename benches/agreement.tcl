@@ -54,7 +54,8 @@ rthen th_en_src th_en 50
 rcmpen cmp_en_src cmp_en 50
 rrst rst_src rst 50
 rsmp smp_src smp 50
-rstrobe strobe_src strobe 50"
+rstrobe strobe_src strobe 50
+.options klu"
     foreach bit $bits index {4 3 2 1 0} {
         set level [expr {$bit ? "{vdd}" : "0"}]
         puts $stream "vx$index x$index 0 $level"

@@ -39,6 +39,8 @@ xdut vdd vss inp inn strobe en vbp out khuphase_comp
 xloadn outb out vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.65 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 nrd=0.446 nrs=0.446 sa=0 sb=0 sd=0 mult=1 m=1
 xloadp outb out vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
 
+.options klu
+
 .control
 save v(vdd) v(inp) v(inn) v(strobe) v(out) v(xdut.xp) v(xdut.xn)
 tran 0.1n 980n

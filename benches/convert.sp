@@ -6,6 +6,8 @@ khuphase convert: phasor rotating nine bins a conversion, 600 mVpp
 .param vid=0.6 fin=281.25k ts0=2458.33n phi0=39.375
 .include $ROOT/benches/rotating.inc
 
+.options klu
+
 .control
 save v(valid) v(d4) v(d3) v(d2) v(d1) v(d0) v(xdut.xcore.ihp) v(xdut.xcore.ihn) v(xdut.xcore.qhp) v(xdut.xcore.qhn)
 tran 2n 9.95u

@@ -72,6 +72,8 @@ cwiren topn 0 5f
 .save v(smpn_d) v(smpp_d) v(strn_d) v(strp_d) v(crsn_d) v(crsp_d)
 .save v(smpn_e) v(smpp_e) v(strn_e) v(strp_e) v(crsn_e) v(crsp_e)
 
+.options klu
+
 .control
 set numdgt=7
 tran 0.05n 950n 0 0.05n

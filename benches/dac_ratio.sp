@@ -107,6 +107,8 @@ cwiren topn 0 5f
 
 .save v(topp) v(topn) v(sp) v(sn) v(rp) v(rn)
 
+.options klu
+
 .control
 set numdgt=7
 tran 0.05n 1540n 0 0.05n

@@ -12,6 +12,8 @@ bin in_src 0 v = 1.2 - vid/4*cos(pi/180*(11.25*(first + v(index)) + 5.625))
 bqp qp_src 0 v = 1.2 + vid/4*sin(pi/180*(11.25*(first + v(index)) + 5.625))
 bqn qn_src 0 v = 1.2 - vid/4*sin(pi/180*(11.25*(first + v(index)) + 5.625))
 
+.options klu
+
 .control
 save v(valid) v(d4) v(d3) v(d2) v(d1) v(d0)
 tran 2n 9.95u

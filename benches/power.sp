@@ -5,6 +5,8 @@ khuphase power: supply and bias power over eight conversions, 600 mVpp
 .param vid=0.6 fin=281.25k ts0=2458.33n phi0=39.375
 .include $ROOT/benches/rotating.inc
 
+.options klu
+
 .control
 save v(valid) v(d4) v(d3) v(d2) v(d1) v(d0) v(vdd) vdd#branch v(ibias)
 tran 2n 10.2u

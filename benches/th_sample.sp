@@ -120,6 +120,7 @@ xoqn ihn bqn vss vdd vdd vss th_sample_switch
 
 * the switch pedestal at r4 is near 20 mV, and the default tolerance moves it by up to 0.3 mV between runs
 .option reltol=1e-4
+.options klu
 
 .control
 save v(track) v(ihp) v(ihn) v(qhp) v(qhn)

@@ -35,6 +35,8 @@ vkick kickdrv 0 pulse(0 {vkick} {tstep} 1n 1n 1u 2u)
 rkick kickdrv kick 50
 xkick outp kick sky130_fd_pr__cap_mim_m3_1 W=12.1 L=12.1 MF=1 m=1
 
+.options klu
+
 .control
 save v(vdd) v(outp) v(kick) v(en)
 tran 0.1n 700n

@@ -35,6 +35,8 @@ xdut vdd vss inp inn track en vbn outp outn khuphase_th
 xloadp outp vss sky130_fd_pr__cap_mim_m3_1 W=19.2 L=19.2 MF=1 m=1
 xloadn outn vss sky130_fd_pr__cap_mim_m3_1 W=19.2 L=19.2 MF=1 m=1
 
+.options klu
+
 .control
 save v(vdd) v(srcp) v(srcn) v(track) v(en) v(outp) v(outn) v(xdut.hp) v(xdut.hn) v(xdut.sap)
 save @m.xdut.xmap.msky130_fd_pr__nfet_01v8[vdsat]
