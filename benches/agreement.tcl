@@ -81,10 +81,14 @@ xload_qhp qhp 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xload_qhn qhn 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 .control
-save v(out)
+save v(out) v(tqp) v(tqn)
 tran 1n 1.55u
 meas tran decision find v(out) at=1.54u
+let strobe_diff = v(tqp) - v(tqn)
+meas tran strobe_input find strobe_diff at=1.4583u
+let strobe_input_mv = 1000 * strobe_input
 print decision
+print strobe_input_mv
 .endc
 .end"
     close $stream

@@ -10,7 +10,7 @@ khuphase convert: phasor rotating nine bins a conversion, 600 mVpp
 
 .control
 save v(valid) v(d4) v(d3) v(d2) v(d1) v(d0) v(xdut.xcore.ihp) v(xdut.xcore.ihn) v(xdut.xcore.qhp) v(xdut.xcore.qhn)
-tran 2n 9.95u
+tran 10n 9.95u
 
 * held differential pair of the first conversion, 240 ns into its hold: the
 * followers' and switches' mismatch moves it, beside the count of codes right

@@ -12,11 +12,52 @@ bin in_src 0 v = 1.2 - vid/4*cos(pi/180*(11.25*(first + v(index)) + 5.625))
 bqp qp_src 0 v = 1.2 + vid/4*sin(pi/180*(11.25*(first + v(index)) + 5.625))
 bqn qn_src 0 v = 1.2 - vid/4*sin(pi/180*(11.25*(first + v(index)) + 5.625))
 
+.csparam supply={vdd}
 .options klu
 
 .control
 save v(valid) v(d4) v(d3) v(d2) v(d1) v(d0)
-tran 2n 9.95u
+save v(xdut.stb0) v(xdut.stb1) v(xdut.stb2) v(xdut.stb3)
+save v(xdut.xcore.ihp) v(xdut.xcore.ihn) v(xdut.xcore.qhp) v(xdut.xcore.qhn)
+save v(xdut.xcore.tip) v(xdut.xcore.tin) v(xdut.xcore.tqp) v(xdut.xcore.tqn)
+tran 10n 9.95u
+
+* smallest comparator input as each strobe starts to rise, eight conversions of six strobes
+let input0 = v(xdut.xcore.ihp) - v(xdut.xcore.ihn)
+let input1 = v(xdut.xcore.qhp) - v(xdut.xcore.qhn)
+let input2 = v(xdut.xcore.tip) - v(xdut.xcore.tin)
+let input3 = v(xdut.xcore.tqp) - v(xdut.xcore.tqn)
+let start = 0.1 * supply
+let margin = 10
+let strobes = 0
+foreach k 0 1 2 3
+  let high = v(xdut.stb$k) gt start
+  let points = length(high)
+  let edges = mean((high[1,points-1] - high[0,points-2]) gt 0.5) * (points - 1)
+  let n = 1
+  while n le edges
+    let tedge = -1
+    meas tran tedge when v(xdut.stb$k)=$&start rise=$&n
+    if tedge le 0
+      echo "error: strobe $k edge $&n not found"
+    end
+    meas tran level find input$k at=$&tedge
+    if abs(level) lt margin
+      let margin = abs(level)
+    end
+    let strobes = strobes + 1
+    let n = n + 1
+  end
+end
+let strobes_seen = strobes
+echo "strobes_seen = $&strobes_seen"
+if strobes eq 48
+  let margin_mv = 1000 * margin
+  echo "margin_mv = $&margin_mv"
+else
+  echo "error: $&strobes_seen strobe edges in place of 48, no margin_mv"
+end
+
 linearize v(valid) v(d4) v(d3) v(d2) v(d1) v(d0)
 wrdata record.txt v(valid) v(d4) v(d3) v(d2) v(d1) v(d0)
 .endc

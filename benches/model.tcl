@@ -27,6 +27,7 @@ proc sndr_of {path cycles} {
 
 set folder [need_env SIGNOFF_DIR]
 set params [model_parameters [file join $folder blocks]]
+set held [file join $folder blocks held.txt]
 set binary [compile_model $folder khuphase_model_tb]
 
 # one plan a draw, run in parallel batches
@@ -52,7 +53,7 @@ foreach draw $draws {
 set jobs {}
 foreach {draw path} $plans {
     set noise_seed [expr {100 + $draw}]
-    lappend jobs $folder "exec vvp -n $binary +params=$params +plan=$path +draw=$draw +noise_seed=$noise_seed > model_$draw.log 2>&1"
+    lappend jobs $folder "exec vvp -n $binary +params=$params +held=$held +plan=$path +draw=$draw +noise_seed=$noise_seed > model_$draw.log 2>&1"
 }
 run_commands $jobs
 foreach draw $draws {
@@ -127,3 +128,20 @@ foreach line [split [string trim [read_text $params]] \n] {
     lassign $line name value
     puts "param_$name = $value"
 }
+
+# held path of the draws: largest offset, gain departure and I-to-Q lag difference
+set offset_max 0.0
+set gain_max 0.0
+set skew_max 0.0
+foreach line [split [string trim [read_text $held]] \n] {
+    lassign $line draw offset_i offset_q gain_i gain_q lag_i lag_q
+    set offset_max [expr {max($offset_max, abs($offset_i), abs($offset_q))}]
+    set gain_max [expr {max($gain_max, abs($gain_i - 1), abs($gain_q - 1))}]
+    set skew_max [expr {max($skew_max, abs($lag_i - $lag_q))}]
+}
+set log [file join $folder blocks th_lag run.log]
+set lag_ns [figure [figures_of $log] lag_i_ns $log]
+puts "held_offset_max_mv = [format %.3f [expr {1000 * $offset_max}]]"
+puts "held_gain_error_max = [format %.6f $gain_max]"
+puts "held_lag_ns = [format %.3f $lag_ns]"
+puts "held_skew_max_ns = [format %.4f $skew_max]"

@@ -2,7 +2,8 @@
 
 set model_root [file dirname [file dirname [file normalize [info script]]]]
 
-# comparator mismatch samples of the short offset run, and the processes run at once
+# mismatch samples of the comparator's short offset run and of the held path, one a model draw,
+# and the processes run at once
 set offset_seeds {1 2 3 4 5 6 7 8 9 10}
 set parallel_runs 4
 
@@ -33,7 +34,7 @@ proc write_text {path text} {
 proc write_deck {folder bench {seed ""}} {
     global model_root
     file mkdir $folder
-    set lines [split [read_text [file join $model_root benches $bench.sp]] \n]
+    set lines [split [string map [list {$ROOT} $model_root] [read_text [file join $model_root benches $bench.sp]]] \n]
     set text "[lindex $lines 0]\n"
 
     # the first .option seed wins, and the header carries seed 1, so the sample's seed goes ahead of it
@@ -91,21 +92,23 @@ proc figure {values name path} {
 }
 
 # writes params.txt in folder and returns its path; nominal leaves out the mismatch samples
-# and the noise run, whose parameters are then zero
+# and the noise run, whose parameters are then zero, and the held path's samples (held.txt)
 proc model_parameters {folder {nominal 0}} {
     global model_root offset_seeds
     file mkdir $folder
     set runs [list dac_ratio th_held comp_offset]
-    if {!$nominal} {lappend runs comp_noise}
+    if {!$nominal} {lappend runs comp_noise th_lag}
     foreach bench $runs {
         write_deck [file join $folder $bench] $bench
     }
     set folders [lmap bench $runs {file join $folder $bench}]
     if {!$nominal} {
         foreach seed $offset_seeds {
-            set sample [file join $folder comp_offset_seed$seed]
-            write_deck $sample comp_offset $seed
-            lappend folders $sample
+            foreach bench {comp_offset th_lag} {
+                set sample [file join $folder ${bench}_seed$seed]
+                write_deck $sample $bench $seed
+                lappend folders $sample
+            }
         }
     }
     run_decks $folders
@@ -156,6 +159,33 @@ proc model_parameters {folder {nominal 0}} {
         write_text [file join $noise_folder post.log] $output
         set log [file join $noise_folder post.log]
         lappend lines "noise_vrms [expr {[figure [figures_of $log] noise_mvrms $log] / 1000.0}]"
+    }
+
+    # held path of each draw against the nominal one: offset (V), gain ratio, lag (ns)
+    if {!$nominal} {
+        set log [file join $folder th_lag run.log]
+        set nominal_lag [figures_of $log]
+        foreach channel {i q} {
+            set gain_nominal($channel) [figure $nominal_lag held_gain_$channel $log]
+            set offset_nominal($channel) [figure $nominal_lag held_offset_${channel}_mv $log]
+        }
+        set held {}
+        foreach seed $offset_seeds {
+            set log [file join $folder th_lag_seed$seed run.log]
+            set sample [figures_of $log]
+            set line $seed
+            foreach channel {i q} {
+                lappend line [format %.4e [expr {([figure $sample held_offset_${channel}_mv $log] - $offset_nominal($channel)) / 1000.0}]]
+            }
+            foreach channel {i q} {
+                lappend line [format %.7f [expr {[figure $sample held_gain_$channel $log] / $gain_nominal($channel)}]]
+            }
+            foreach channel {i q} {
+                lappend line [figure $sample lag_${channel}_ns $log]
+            }
+            lappend held $line
+        }
+        write_text [file join $folder held.txt] "[join $held \n]\n"
     }
 
     set path [file join $folder params.txt]

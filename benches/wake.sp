@@ -11,7 +11,7 @@ khuphase wake: supply ramp and power-down release, first two conversions
 
 .control
 save v(valid) v(d4) v(d3) v(d2) v(d1) v(d0)
-tran 2n 4.45u
+tran 10n 4.45u
 linearize v(valid) v(d4) v(d3) v(d2) v(d1) v(d0)
 wrdata record.txt v(valid) v(d4) v(d3) v(d2) v(d1) v(d0)
 .endc

@@ -48,12 +48,8 @@ C {lab_pin.sym} -220 -60 0 1 {name=l12 lab=VSS}
 N -220 -110 -220 -100 {lab=smp_t}
 N -220 -100 -220 -90 {lab=smp_t}
 N -220 -100 -120 -100 {lab=smp_t}
-N -120 -100 -120 -70 {lab=smp_t}
 C {lab_pin.sym} -120 -100 0 1 {name=l13 lab=smp_t}
 T {twice minimum, fifteen gates across five steering cells, pfets 0.25 um long against leakage} -200 -160 0 0 0.2 0.2 {}
-T {estimated load of the sample line} -100 -60 0 0 0.2 0.2 {}
-C {capa.sym} -120 -40 0 0 {name=C1 m=1 value=5f}
-C {lab_pin.sym} -120 -10 0 0 {name=l14 lab=VSS}
 T {group steering, break before make} -480 40 0 0 0.2 0.2 {}
 C {ipin.sym} -520 120 0 0 {name=p6 lab=X0}
 N -520 120 -460 120 {lab=X0}

@@ -28,6 +28,14 @@ module khuphase_analog (
   int  noise_seed = 1;
   bit  noise_on = 1'b1;
 
+  // held path mismatch of each channel (0 = I, 1 = Q) for the draw: offset (V), gain against the
+  // nominal channel and track-mode lag (ns), from fixed-seed samples of the held-path deck
+  localparam int HELD_DRAWS = 10;
+  real held_offset_table[HELD_DRAWS + 1][2];
+  real held_gain_table[HELD_DRAWS + 1][2];
+  real held_lag_table[HELD_DRAWS + 1][2];
+  real held_offset[2], held_gain[2], held_lag[2];
+
   real held_i, held_q;
   real sample_i, sample_q;
   bit  sampled = 1'b0;
@@ -84,12 +92,47 @@ module khuphase_analog (
     if (!(&seen)) $fatal(1, "khuphase_analog: %0d of %0d parameters in %s", $countones(seen), PARAMETER_COUNT, path);
   endtask
 
-  // each comparator's offset for one fixed draw; draw 0 is the systematic offset alone
+  // one line a draw, "DRAW OFFSET_I OFFSET_Q GAIN_I GAIN_Q LAG_I LAG_Q", draws 1 to HELD_DRAWS
+  // exactly once; without a file every draw has the nominal held path
+  task automatic read_held(input string path);
+    int handle, count, draw;
+    bit [HELD_DRAWS:1] seen;
+    string line;
+    real offset_i, offset_q, gain_i, gain_q, lag_i, lag_q;
+    handle = $fopen(path, "r");
+    if (handle == 0) $fatal(1, "khuphase_analog: cannot open %s", path);
+    seen = '0;
+    while ($fgets(line, handle)) begin
+      if (line.len() == 0 || line[0] == "#" || line[0] == "\n") continue;
+      count = $sscanf(line, "%d %f %f %f %f %f %f", draw, offset_i, offset_q, gain_i, gain_q, lag_i, lag_q);
+      if (count != 7) $fatal(1, "khuphase_analog: unreadable line '%s' in %s", line, path);
+      if (draw < 1 || draw > HELD_DRAWS) $fatal(1, "khuphase_analog: draw %0d out of range in %s", draw, path);
+      if (seen[draw]) $fatal(1, "khuphase_analog: draw %0d twice in %s", draw, path);
+      seen[draw] = 1'b1;
+      held_offset_table[draw][0] = offset_i;
+      held_offset_table[draw][1] = offset_q;
+      held_gain_table[draw][0] = gain_i;
+      held_gain_table[draw][1] = gain_q;
+      held_lag_table[draw][0] = lag_i;
+      held_lag_table[draw][1] = lag_q;
+    end
+    $fclose(handle);
+    if (!(&seen)) $fatal(1, "khuphase_analog: %0d of %0d draws in %s", $countones(seen), HELD_DRAWS, path);
+  endtask
+
+  // each comparator's offset and each channel's held path for one fixed draw; draw 0 is the
+  // systematic offset alone with the nominal held path
   task automatic set_draw(input int draw);
     int seed;
     seed = 7919 * draw + 1;
     for (int n = 0; n < 4; n++)
       comparator_offset[n] = offset + (draw == 0 ? 0.0 : offset_sigma * $dist_normal(seed, 0, 1000000) / 1.0e6);
+    if (draw > HELD_DRAWS) $fatal(1, "khuphase_analog: no held path for draw %0d", draw);
+    for (int channel = 0; channel < 2; channel++) begin
+      held_offset[channel] = held_offset_table[draw][channel];
+      held_gain[channel] = held_gain_table[draw][channel];
+      held_lag[channel] = held_lag_table[draw][channel];
+    end
   endtask
 
   // gain against |input|, linear between the measured levels and flat beyond them
@@ -106,12 +149,12 @@ module khuphase_analog (
     return low + (high - low) * (magnitude - lower_level) / (upper_level - lower_level);
   endfunction
 
-  function automatic real held_at_sample(input real own, input real other);
-    return gain_at(1'b0, own < 0.0 ? -own : own) * own + cross_s * other;
+  function automatic real held_at_sample(input int channel, input real own, input real other);
+    return held_gain[channel] * gain_at(1'b0, own < 0.0 ? -own : own) * own + cross_s * other + held_offset[channel];
   endfunction
 
-  function automatic real held_at_strobe(input real own, input real other);
-    return gain_at(1'b1, own < 0.0 ? -own : own) * own + cross_r * other;
+  function automatic real held_at_strobe(input int channel, input real own, input real other);
+    return held_gain[channel] * gain_at(1'b1, own < 0.0 ? -own : own) * own + cross_r * other + held_offset[channel];
   endfunction
 
   function automatic bit measured(input logic [4:0] code);
@@ -150,6 +193,14 @@ module khuphase_analog (
     int draw;
     if (!$value$plusargs("params=%s", path)) $fatal(1, "khuphase_analog: no +params=FILE");
     read_parameters(path);
+    for (int n = 0; n <= HELD_DRAWS; n++) begin
+      for (int channel = 0; channel < 2; channel++) begin
+        held_offset_table[n][channel] = 0.0;
+        held_gain_table[n][channel] = 1.0;
+        held_lag_table[n][channel] = 0.0;
+      end
+    end
+    if ($value$plusargs("held=%s", path)) read_held(path);
     if (!$value$plusargs("draw=%d", draw)) draw = 0;
     void'($value$plusargs("noise_seed=%d", noise_seed));
     if ($test$plusargs("no_noise")) noise_on = 1'b0;
@@ -165,22 +216,22 @@ module khuphase_analog (
 
   // top plates float from the end of the reset, so the bottom plates' level there is the sample
   always @(negedge dac_rst) begin
-    sample_i = held_at_sample(held_i, held_q);
-    sample_q = held_at_sample(held_q, held_i);
+    sample_i = held_at_sample(0, held_i, held_q);
+    sample_q = held_at_sample(1, held_q, held_i);
     sampled  = dac_smp && th_en;
   end
 
   // a strobe with the blocks off, before a sample or on an unknown cross code decides nothing
   always @(posedge strobe[0])
-    cmp[0] <= cmp_en && th_en ? decide(0, held_at_strobe(held_i, held_q)) : 1'bx;
+    cmp[0] <= cmp_en && th_en ? decide(0, held_at_strobe(0, held_i, held_q)) : 1'bx;
   always @(posedge strobe[1])
-    cmp[1] <= cmp_en && th_en ? decide(1, held_at_strobe(held_q, held_i)) : 1'bx;
+    cmp[1] <= cmp_en && th_en ? decide(1, held_at_strobe(1, held_q, held_i)) : 1'bx;
   always @(posedge strobe[2])
     cmp[2] <= cmp_en && th_en && sampled && measured(xi) && !dac_smp ?
-        decide(2, top_plate(ratio_of(xi), held_at_strobe(held_q, held_i), sample_i)) : 1'bx;
+        decide(2, top_plate(ratio_of(xi), held_at_strobe(1, held_q, held_i), sample_i)) : 1'bx;
   always @(posedge strobe[3])
     cmp[3] <= cmp_en && th_en && sampled && measured(xq) && !dac_smp ?
-        decide(3, top_plate(ratio_of(xq), held_at_strobe(held_i, held_q), sample_q)) : 1'bx;
+        decide(3, top_plate(ratio_of(xq), held_at_strobe(0, held_i, held_q), sample_q)) : 1'bx;
 
   always @(posedge dac_rst) sampled = 1'b0;
 

@@ -21,18 +21,22 @@ module khuphase_model_tb;
 
   always #(PERIOD / 2.0) clk = !clk;
 
+  // phase at a sample position; each channel is held as it was its track-mode lag before the
+  // sampling edge, one position a microsecond
+  function automatic real phase_at(input string kind, input real cycles, input int points, input real position);
+    if (kind == "tone") return 0.95 * PI * $cos(2.0 * PI * cycles * position / points);
+    return 2.0 * PI * cycles * (position + 0.5) / points;
+  endfunction
+
   task automatic record(input string kind, input real amplitude, input real cycles, input int points,
                         input string path);
     int handle;
-    real phase;
     handle = $fopen(path, "w");
     if (handle == 0) $fatal(1, "khuphase_model_tb: cannot write %s", path);
     for (int n = 0; n < points; n++) begin
-      if (kind == "tone") phase = 0.95 * PI * $cos(2.0 * PI * cycles * n / points);
-      else phase = 2.0 * PI * cycles * (n + 0.5) / points;
       @(posedge track);
-      vi = amplitude / 2.0 * $cos(phase);
-      vq = amplitude / 2.0 * $sin(phase);
+      vi = amplitude / 2.0 * $cos(phase_at(kind, cycles, points, n - analog.held_lag[0] / 1000.0));
+      vq = amplitude / 2.0 * $sin(phase_at(kind, cycles, points, n - analog.held_lag[1] / 1000.0));
       @(posedge valid);
       #1;
       if ($isunknown(d)) $fatal(1, "khuphase_model_tb: unknown code at point %0d of %s", n, path);
