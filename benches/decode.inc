@@ -33,9 +33,9 @@ let strobes = 0
 foreach k 0 1 2 3
   let high = v(xdut.stb$k) gt start
   let points = length(high)
-  let edges = mean((high[1,points-1] - high[0,points-2]) gt 0.5) * (points - 1)
+  let edges = mean((high[1,points-1] - high[0,points-2]) gt 0.5) * (points - 1) + 0.5
   let n = 1
-  while n le edges
+  while n lt edges
     let tedge = -1
     meas tran tedge when v(xdut.stb$k)=$&start rise=$&n
     if tedge le 0

@@ -96,7 +96,7 @@ proc figure {values name path} {
 proc model_parameters {folder {nominal 0}} {
     global model_root offset_seeds
     file mkdir $folder
-    set runs [list dac_ratio th_held comp_offset]
+    set runs [list dac_ratio th_held comp_trip]
     if {!$nominal} {lappend runs comp_noise th_lag}
     foreach bench $runs {
         write_deck [file join $folder $bench] $bench
@@ -134,8 +134,8 @@ proc model_parameters {folder {nominal 0}} {
     }
     lappend lines "top_offset_v [expr {[figure $dac top_offset_mv $log] / 1000.0}]"
 
-    # comparator
-    set log [file join $folder comp_offset run.log]
+    # comparator: systematic offset from the bisected trip points, sigma from the ramp samples
+    set log [file join $folder comp_trip run.log]
     lappend lines "offset_v [expr {[figure [figures_of $log] offset_mv $log] / 1000.0}]"
     if {$nominal} {
         lappend lines "offset_sigma_v 0" "noise_vrms 0"

@@ -39,7 +39,6 @@ xloadn outn vss sky130_fd_pr__cap_mim_m3_1 W=19.2 L=19.2 MF=1 m=1
 
 .control
 save v(vdd) v(srcp) v(srcn) v(track) v(en) v(outp) v(outn) v(xdut.hp) v(xdut.hn) v(xdut.sap)
-save @m.xdut.xmap.msky130_fd_pr__nfet_01v8[vdsat]
 tran 0.2n 1690n
 let vhalf = v(vdd)[0]/2
 meas tran tsample when v(track)=$&vhalf fall=2
@@ -59,8 +58,8 @@ meas tran minp min v(outp) from=$&tfrom to=$&tend
 meas tran minn min v(outn) from=$&tfrom to=$&tend
 meas tran maxp max v(outp) from=$&tfrom to=$&tend
 meas tran maxn max v(outn) from=$&tfrom to=$&tend
-let headroom = v(xdut.sap) - @m.xdut.xmap.msky130_fd_pr__nfet_01v8[vdsat]
-meas tran headroom_min min headroom from=$&tfrom to=$&tend
+* lowest drain of the gated sink, read by name so that the extracted cell gives it too
+meas tran sink_drain_min_v min v(xdut.sap) from=$&tfrom to=$&tend
 
 let vin_mv = 1000*(vinp - vinn)
 let track_err_mv = 1000*(vhp - vhn) - vin_mv
@@ -68,14 +67,13 @@ let held_mv = 1000*(voutp - voutn)
 let gain = held_mv/vin_mv
 let out_min_v = min(minp, minn)
 let out_max_v = max(maxp, maxn)
-let sink_headroom_mv = 1000*headroom_min
 print vin_mv
 print track_err_mv
 print held_mv
 print gain
 print out_min_v
 print out_max_v
-print sink_headroom_mv
+print sink_drain_min_v
 .endc
 
 .end

@@ -4,146 +4,172 @@ K {}
 V {}
 S {}
 E {}
-T {power-down input} -60 -520 0 0 0.3 0.3 {}
+C {iopin.sym} -300 -560 0 0 {name=p1 lab=VDD}
+C {iopin.sym} -300 -530 0 0 {name=p2 lab=VSS}
+C {ipin.sym} 240 -440 0 0 {name=p3 lab=IBIAS}
+C {ipin.sym} -100 -300 0 0 {name=p4 lab=PD}
+C {opin.sym} 960 120 0 0 {name=p5 lab=VBN}
+C {opin.sym} 1640 -470 0 0 {name=p6 lab=VBP}
+C {opin.sym} 1560 160 0 0 {name=p7 lab=VCM}
+T {power-down input} -80 -620 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -400 0 0 {name=MPI L=0.15 W=0.84 nf=1 mult=1 ad="'0.84*0.29'" pd="'2*(0.84+0.29)'" as="'0.84*0.29'" ps="'2*(0.84+0.29)'" nrd="'0.29/0.84'" nrs="'0.29/0.84'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -430 0 1 {name=l1 lab=VDD}
-C {lab_pin.sym} 20 -370 0 1 {name=l2 lab=PDB}
-C {lab_pin.sym} -20 -400 0 0 {name=l3 lab=PD}
-C {lab_pin.sym} 20 -400 0 1 {name=l4 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -300 0 0 {name=MNI L=0.15 W=0.42 nf=1 mult=1 ad="'0.42*0.29'" pd="'2*(0.42+0.29)'" as="'0.42*0.29'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 -330 0 1 {name=l5 lab=PDB}
-C {lab_pin.sym} -20 -300 0 0 {name=l6 lab=PD}
-C {lab_pin.sym} 20 -270 0 1 {name=l7 lab=VSS}
-C {lab_pin.sym} 20 -300 0 1 {name=l8 lab=VSS}
-T {IBIAS low-voltage cascode input} 240 -520 0 0 0.3 0.3 {}
+C {lab_pin.sym} 20 -400 0 1 {name=l2 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -200 0 0 {name=MNI L=0.15 W=0.42 nf=1 mult=1 ad="'0.42*0.29'" pd="'2*(0.42+0.29)'" as="'0.42*0.29'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 -170 0 1 {name=l3 lab=VSS}
+C {lab_pin.sym} 20 -200 0 1 {name=l4 lab=VSS}
+N -100 -300 -20 -300 {}
+N -20 -400 -20 -300 {}
+N -20 -300 -20 -200 {}
+N -20 -200 -20 0 {}
+N 20 -370 20 -300 {}
+N 20 -300 20 -230 {}
+N 20 -300 80 -300 {}
+N 80 -300 80 -540 {}
+N 80 -540 680 -540 {}
+C {lab_wire.sym} 80 -420 0 0 {name=l5 lab=PDB}
+T {IBIAS low-voltage cascode input} 200 -620 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -300 0 0 {name=MN2 L=1 W=2 nf=1 mult=1 ad="'2*0.29'" pd="'2*(2+0.29)'" as="'2*0.29'" ps="'2*(2+0.29)'" nrd="'0.29/2'" nrs="'0.29/2'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {cascode, keeps MN1 near 0.2 V like the sinks} 330 -330 0 0 0.2 0.2 {}
-C {lab_pin.sym} 320 -330 0 1 {name=l9 lab=IBIAS}
-C {lab_pin.sym} 280 -300 0 0 {name=l10 lab=VBNC}
-C {lab_pin.sym} 320 -270 0 1 {name=l11 lab=CASC}
-C {lab_pin.sym} 320 -300 0 1 {name=l12 lab=VSS}
+C {lab_pin.sym} 320 -300 0 1 {name=l6 lab=VSS}
+T {cascode, keeps MN1 near 0.2 V like the sinks} 340 -345 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -200 0 0 {name=MN1 L=2 W=2 nf=1 mult=1 ad="'2*0.29'" pd="'2*(2+0.29)'" as="'2*0.29'" ps="'2*(2+0.29)'" nrd="'0.29/2'" nrs="'0.29/2'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {unit device, 1 uA; long L for matching} 330 -200 0 0 0.2 0.2 {}
-C {lab_pin.sym} 320 -230 0 1 {name=l13 lab=CASC}
-C {lab_pin.sym} 280 -200 0 0 {name=l14 lab=IBIAS}
-C {lab_pin.sym} 320 -170 0 1 {name=l15 lab=VSS}
-C {lab_pin.sym} 320 -200 0 1 {name=l16 lab=VSS}
-T {pmos reference} 540 -520 0 0 0.3 0.3 {}
+C {lab_pin.sym} 320 -170 0 1 {name=l7 lab=VSS}
+C {lab_pin.sym} 320 -200 0 1 {name=l8 lab=VSS}
+T {unit device, 1 uA; long L for matching} 340 -215 0 0 0.2 0.2 {}
+N 240 -440 320 -440 {}
+N 320 -440 320 -360 {}
+N 320 -360 320 -330 {}
+N 320 -270 320 -230 {}
+C {lab_wire.sym} 320 -240 0 0 {name=l9 lab=CASC}
+N 320 -360 240 -360 {}
+N 240 -360 240 -200 {}
+N 240 -200 280 -200 {}
+N 240 -200 240 -130 {}
+N 170 -130 240 -130 {}
+N 240 -130 560 -130 {}
+N 560 -130 560 -200 {}
+N 560 -200 580 -200 {}
+N 260 -300 280 -300 {}
+N 260 -250 260 -300 {}
+T {pmos reference} 560 -620 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -400 0 0 {name=MP1 L=2 W=4 nf=1 mult=1 ad="'4*0.29'" pd="'2*(4+0.29)'" as="'4*0.29'" ps="'2*(4+0.29)'" nrd="'0.29/4'" nrs="'0.29/4'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {VBP diode, pmos unit} 630 -440 0 0 0.2 0.2 {}
-C {lab_pin.sym} 620 -430 0 1 {name=l17 lab=VDD}
-C {lab_pin.sym} 620 -370 0 1 {name=l18 lab=VBP}
-C {lab_pin.sym} 580 -400 0 0 {name=l19 lab=VBP}
-C {lab_pin.sym} 620 -400 0 1 {name=l20 lab=VDD}
+C {lab_pin.sym} 620 -430 0 1 {name=l10 lab=VDD}
+C {lab_pin.sym} 620 -400 0 1 {name=l11 lab=VDD}
+T {VBP diode, pmos unit} 640 -415 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 -200 0 0 {name=MN3 L=2 W=2 nf=1 mult=1 ad="'2*0.29'" pd="'2*(2+0.29)'" as="'2*0.29'" ps="'2*(2+0.29)'" nrd="'0.29/2'" nrs="'0.29/2'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {copy of MN1} 630 -200 0 0 0.2 0.2 {}
-C {lab_pin.sym} 620 -230 0 1 {name=l21 lab=VBP}
-C {lab_pin.sym} 580 -200 0 0 {name=l22 lab=IBIAS}
-C {lab_pin.sym} 620 -170 0 1 {name=l23 lab=VSS}
-C {lab_pin.sym} 620 -200 0 1 {name=l24 lab=VSS}
-T {VBN line} 840 -520 0 0 0.3 0.3 {}
+C {lab_pin.sym} 620 -170 0 1 {name=l12 lab=VSS}
+C {lab_pin.sym} 620 -200 0 1 {name=l13 lab=VSS}
+T {copy of MN1} 640 -215 0 0 0.2 0.2 {}
+N 620 -370 620 -300 {}
+N 620 -300 620 -230 {}
+N 580 -470 580 -400 {}
+N 580 -400 580 -300 {}
+N 580 -300 620 -300 {}
+N 580 -470 720 -470 {}
+N 720 -470 780 -470 {}
+N 780 -470 880 -470 {}
+N 880 -470 1180 -470 {}
+N 1180 -470 1480 -470 {}
+N 1480 -470 1640 -470 {}
+T {VBN line} 860 -620 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 -400 0 0 {name=MP2 L=2 W=4 nf=1 mult=1 ad="'4*0.29'" pd="'2*(4+0.29)'" as="'4*0.29'" ps="'2*(4+0.29)'" nrd="'0.29/4'" nrs="'0.29/4'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {1 uA} 930 -440 0 0 0.2 0.2 {}
-C {lab_pin.sym} 920 -430 0 1 {name=l25 lab=VDD}
-C {lab_pin.sym} 920 -370 0 1 {name=l26 lab=VBN}
-C {lab_pin.sym} 880 -400 0 0 {name=l27 lab=VBP}
-C {lab_pin.sym} 920 -400 0 1 {name=l28 lab=VDD}
+C {lab_pin.sym} 920 -430 0 1 {name=l14 lab=VDD}
+C {lab_pin.sym} 920 -400 0 1 {name=l15 lab=VDD}
+T {1 uA} 940 -415 0 0 0.2 0.2 {}
+N 880 -470 880 -400 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 -200 0 0 {name=MN4 L=2 W=2 nf=1 mult=1 ad="'2*0.29'" pd="'2*(2+0.29)'" as="'2*0.29'" ps="'2*(2+0.29)'" nrd="'0.29/2'" nrs="'0.29/2'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {VBN diode, nmos unit} 930 -200 0 0 0.2 0.2 {}
-C {lab_pin.sym} 920 -230 0 1 {name=l29 lab=VBN}
-C {lab_pin.sym} 880 -200 0 0 {name=l30 lab=VBN}
-C {lab_pin.sym} 920 -170 0 1 {name=l31 lab=VSS}
-C {lab_pin.sym} 920 -200 0 1 {name=l32 lab=VSS}
-T {cascode gate} 1140 -520 0 0 0.3 0.3 {}
+C {lab_pin.sym} 920 -170 0 1 {name=l16 lab=VSS}
+C {lab_pin.sym} 920 -200 0 1 {name=l17 lab=VSS}
+T {VBN diode, nmos unit} 940 -215 0 0 0.2 0.2 {}
+N 920 -370 920 -280 {}
+N 920 -280 920 -230 {}
+N 880 -200 880 -280 {}
+N 880 -280 920 -280 {}
+N 920 -280 960 -280 {}
+N 960 -280 960 -90 {}
+N 960 -90 960 60 {}
+N 960 60 960 120 {}
+T {cascode gate} 1160 -620 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 -400 0 0 {name=MP3 L=2 W=2 nf=1 mult=1 ad="'2*0.29'" pd="'2*(2+0.29)'" as="'2*0.29'" ps="'2*(2+0.29)'" nrd="'0.29/2'" nrs="'0.29/2'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {half unit, 0.5 uA} 1230 -440 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1220 -430 0 1 {name=l33 lab=VDD}
-C {lab_pin.sym} 1220 -370 0 1 {name=l34 lab=VBNC}
-C {lab_pin.sym} 1180 -400 0 0 {name=l35 lab=VBP}
-C {lab_pin.sym} 1220 -400 0 1 {name=l36 lab=VDD}
+C {lab_pin.sym} 1220 -430 0 1 {name=l18 lab=VDD}
+C {lab_pin.sym} 1220 -400 0 1 {name=l19 lab=VDD}
+T {half unit, 0.5 uA} 1240 -415 0 0 0.2 0.2 {}
+N 1180 -470 1180 -400 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 -200 0 0 {name=MN5 L=8 W=0.5 nf=1 mult=1 ad="'0.5*0.29'" pd="'2*(0.5+0.29)'" as="'0.5*0.29'" ps="'2*(0.5+0.29)'" nrd="'0.29/0.5'" nrs="'0.29/0.5'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {weak device, VBNC about 0.18 V above VBN} 1230 -200 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1220 -230 0 1 {name=l37 lab=VBNC}
-C {lab_pin.sym} 1180 -200 0 0 {name=l38 lab=VBNC}
-C {lab_pin.sym} 1220 -170 0 1 {name=l39 lab=VSS}
-C {lab_pin.sym} 1220 -200 0 1 {name=l40 lab=VSS}
-T {top-plate common mode} 1440 -520 0 0 0.3 0.3 {}
+C {lab_pin.sym} 1220 -170 0 1 {name=l20 lab=VSS}
+C {lab_pin.sym} 1220 -200 0 1 {name=l21 lab=VSS}
+T {weak device, VBNC about 0.18 V above VBN} 1240 -215 0 0 0.2 0.2 {}
+N 1220 -370 1220 -280 {}
+N 1220 -280 1220 -230 {}
+N 1180 -200 1180 -250 {}
+N 1180 -250 1180 -280 {}
+N 1180 -280 1220 -280 {}
+N 1220 -280 1260 -280 {}
+N 1260 -280 1260 -90 {}
+N 1180 -250 260 -250 {}
+C {lab_wire.sym} 700 -250 0 0 {name=l22 lab=VBNC}
+T {top-plate common mode} 1460 -620 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 -400 0 0 {name=MP4 L=2 W=2 nf=1 mult=1 ad="'2*0.29'" pd="'2*(2+0.29)'" as="'2*0.29'" ps="'2*(2+0.29)'" nrd="'0.29/2'" nrs="'0.29/2'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {half unit, 0.5 uA} 1530 -440 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1520 -430 0 1 {name=l41 lab=VDD}
-C {lab_pin.sym} 1520 -370 0 1 {name=l42 lab=VCM}
-C {lab_pin.sym} 1480 -400 0 0 {name=l43 lab=VBP}
-C {lab_pin.sym} 1520 -400 0 1 {name=l44 lab=VDD}
+C {lab_pin.sym} 1520 -430 0 1 {name=l23 lab=VDD}
+C {lab_pin.sym} 1520 -400 0 1 {name=l24 lab=VDD}
+T {half unit, 0.5 uA} 1540 -415 0 0 0.2 0.2 {}
+N 1480 -470 1480 -400 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 -200 0 0 {name=MN6 L=1 W=20 nf=1 mult=1 ad="'20*0.29'" pd="'2*(20+0.29)'" as="'20*0.29'" ps="'2*(20+0.29)'" nrd="'0.29/20'" nrs="'0.29/20'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-T {wide lvt in weak inversion, VCM 0.46 V at ss_cold} 1530 -200 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1520 -230 0 1 {name=l45 lab=VCM}
-C {lab_pin.sym} 1480 -200 0 0 {name=l46 lab=VCM}
-C {lab_pin.sym} 1520 -170 0 1 {name=l47 lab=VSS}
-C {lab_pin.sym} 1520 -200 0 1 {name=l48 lab=VSS}
-T {power-down clamps} 240 -80 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=MN7 L=0.15 W=0.42 nf=1 mult=1 ad="'0.42*0.29'" pd="'2*(0.42+0.29)'" as="'0.42*0.29'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {takes IBIAS to VSS} 330 0 0 0 0.2 0.2 {}
-C {lab_pin.sym} 320 -30 0 1 {name=l49 lab=IBIAS}
-C {lab_pin.sym} 280 0 0 0 {name=l50 lab=PD}
-C {lab_pin.sym} 320 30 0 1 {name=l51 lab=VSS}
-C {lab_pin.sym} 320 0 0 1 {name=l52 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=MP5 L=0.15 W=0.42 nf=1 mult=1 ad="'0.42*0.29'" pd="'2*(0.42+0.29)'" as="'0.42*0.29'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 -30 0 1 {name=l53 lab=VDD}
-C {lab_pin.sym} 620 30 0 1 {name=l54 lab=VBP}
-C {lab_pin.sym} 580 0 0 0 {name=l55 lab=PDB}
-C {lab_pin.sym} 620 0 0 1 {name=l56 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=MN8 L=0.15 W=0.42 nf=1 mult=1 ad="'0.42*0.29'" pd="'2*(0.42+0.29)'" as="'0.42*0.29'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 -30 0 1 {name=l57 lab=VBN}
-C {lab_pin.sym} 880 0 0 0 {name=l58 lab=PD}
-C {lab_pin.sym} 920 30 0 1 {name=l59 lab=VSS}
-C {lab_pin.sym} 920 0 0 1 {name=l60 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=MN9 L=0.15 W=0.42 nf=1 mult=1 ad="'0.42*0.29'" pd="'2*(0.42+0.29)'" as="'0.42*0.29'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 -30 0 1 {name=l61 lab=VBNC}
-C {lab_pin.sym} 1180 0 0 0 {name=l62 lab=PD}
-C {lab_pin.sym} 1220 30 0 1 {name=l63 lab=VSS}
-C {lab_pin.sym} 1220 0 0 1 {name=l64 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 0 0 0 {name=MN10 L=0.15 W=0.42 nf=1 mult=1 ad="'0.42*0.29'" pd="'2*(0.42+0.29)'" as="'0.42*0.29'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1520 -30 0 1 {name=l65 lab=VCM}
-C {lab_pin.sym} 1480 0 0 0 {name=l66 lab=PD}
-C {lab_pin.sym} 1520 30 0 1 {name=l67 lab=VSS}
-C {lab_pin.sym} 1520 0 0 1 {name=l68 lab=VSS}
-T {decoupling} 540 120 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 200 0 0 {name=MC2 L=8 W=8 nf=1 mult=1 ad="'8*0.29'" pd="'2*(8+0.29)'" as="'8*0.29'" ps="'2*(8+0.29)'" nrd="'0.29/8'" nrs="'0.29/8'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {0.5 pF, holds VBP when the tails switch} 630 240 0 0 0.2 0.2 {}
-C {lab_pin.sym} 620 170 0 1 {name=l69 lab=VDD}
-C {lab_pin.sym} 620 230 0 1 {name=l70 lab=VDD}
-C {lab_pin.sym} 580 200 0 0 {name=l71 lab=VBP}
-C {lab_pin.sym} 620 200 0 1 {name=l72 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 900 200 0 0 {name=MC1 L=8 W=8 nf=1 mult=1 ad="'8*0.29'" pd="'2*(8+0.29)'" as="'8*0.29'" ps="'2*(8+0.29)'" nrd="'0.29/8'" nrs="'0.29/8'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {holds VBN when the sinks switch} 930 240 0 0 0.2 0.2 {}
-C {lab_pin.sym} 920 170 0 1 {name=l73 lab=VSS}
-C {lab_pin.sym} 920 230 0 1 {name=l74 lab=VSS}
-C {lab_pin.sym} 880 200 0 0 {name=l75 lab=VBN}
-C {lab_pin.sym} 920 200 0 1 {name=l76 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 200 0 0 {name=C1 model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
-T {1.3 pF, absorbs the top-plate reset charge} 1530 200 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1500 170 0 0 {name=l77 lab=VCM}
-C {lab_pin.sym} 1500 230 0 0 {name=l78 lab=VSS}
-T {estimated wire loads} 40 320 0 0 0.3 0.3 {}
-C {capa.sym} 100 400 0 0 {name=CW1 m=1 value=30f footprint=1206 device="estimated wire load"}
-C {lab_pin.sym} 100 370 0 0 {name=l79 lab=IBIAS}
-C {lab_pin.sym} 100 430 0 0 {name=l80 lab=VSS}
-C {capa.sym} 300 400 0 0 {name=CW2 m=1 value=60f footprint=1206 device="estimated wire load"}
-T {VBN to both track-and-holds} 320 400 0 0 0.2 0.2 {}
-C {lab_pin.sym} 300 370 0 0 {name=l81 lab=VBN}
-C {lab_pin.sym} 300 430 0 0 {name=l82 lab=VSS}
-C {capa.sym} 600 400 0 0 {name=CW3 m=1 value=80f footprint=1206 device="estimated wire load"}
-T {VBP to four comparators} 620 400 0 0 0.2 0.2 {}
-C {lab_pin.sym} 600 370 0 0 {name=l83 lab=VBP}
-C {lab_pin.sym} 600 430 0 0 {name=l84 lab=VSS}
-C {capa.sym} 900 400 0 0 {name=CW4 m=1 value=60f footprint=1206 device="estimated wire load"}
-T {VCM to both DACs} 920 400 0 0 0.2 0.2 {}
-C {lab_pin.sym} 900 370 0 0 {name=l85 lab=VCM}
-C {lab_pin.sym} 900 430 0 0 {name=l86 lab=VSS}
-C {iopin.sym} -300 -500 0 0 {name=p1 lab=VDD}
-C {iopin.sym} -300 -470 0 0 {name=p2 lab=VSS}
-C {ipin.sym} -300 -440 0 0 {name=p3 lab=IBIAS}
-C {ipin.sym} -300 -410 0 0 {name=p4 lab=PD}
-C {opin.sym} -300 -380 0 0 {name=p5 lab=VBN}
-C {opin.sym} -300 -350 0 0 {name=p6 lab=VBP}
-C {opin.sym} -300 -320 0 0 {name=p7 lab=VCM}
+C {lab_pin.sym} 1520 -170 0 1 {name=l25 lab=VSS}
+C {lab_pin.sym} 1520 -200 0 1 {name=l26 lab=VSS}
+T {wide lvt in weak inversion, VCM 0.46 V at ss_cold} 1540 -215 0 0 0.2 0.2 {}
+N 1520 -370 1520 -280 {}
+N 1520 -280 1520 -230 {}
+N 1480 -200 1480 -280 {}
+N 1480 -280 1520 -280 {}
+N 1520 -280 1560 -280 {}
+N 1560 -280 1560 -90 {}
+N 1560 -90 1560 70 {}
+N 1560 70 1560 160 {}
+T {power-down clamps} 100 40 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 150 -60 0 0 {name=MN7 L=0.15 W=0.42 nf=1 mult=1 ad="'0.42*0.29'" pd="'2*(0.42+0.29)'" as="'0.42*0.29'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 170 -30 0 1 {name=l27 lab=VSS}
+C {lab_pin.sym} 170 -60 0 1 {name=l28 lab=VSS}
+T {takes IBIAS to VSS} 190 -75 0 0 0.2 0.2 {}
+N 170 -90 170 -130 {}
+C {sky130_fd_pr/pfet_01v8.sym} 700 -540 0 0 {name=MP5 L=0.15 W=0.42 nf=1 mult=1 ad="'0.42*0.29'" pd="'2*(0.42+0.29)'" as="'0.42*0.29'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 720 -570 0 1 {name=l29 lab=VDD}
+C {lab_pin.sym} 720 -540 0 1 {name=l30 lab=VDD}
+N 720 -510 720 -470 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 -60 0 0 {name=MN8 L=0.15 W=0.42 nf=1 mult=1 ad="'0.42*0.29'" pd="'2*(0.42+0.29)'" as="'0.42*0.29'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1060 -30 0 1 {name=l31 lab=VSS}
+C {lab_pin.sym} 1060 -60 0 1 {name=l32 lab=VSS}
+N 960 -90 1060 -90 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 -60 0 0 {name=MN9 L=0.15 W=0.42 nf=1 mult=1 ad="'0.42*0.29'" pd="'2*(0.42+0.29)'" as="'0.42*0.29'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1320 -30 0 1 {name=l33 lab=VSS}
+C {lab_pin.sym} 1320 -60 0 1 {name=l34 lab=VSS}
+N 1260 -90 1320 -90 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1640 -60 0 0 {name=MN10 L=0.15 W=0.42 nf=1 mult=1 ad="'0.42*0.29'" pd="'2*(0.42+0.29)'" as="'0.42*0.29'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1660 -30 0 1 {name=l35 lab=VSS}
+C {lab_pin.sym} 1660 -60 0 1 {name=l36 lab=VSS}
+N 1560 -90 1660 -90 {}
+N -20 0 130 0 {}
+N 130 0 1020 0 {}
+N 1020 0 1280 0 {}
+N 1280 0 1620 0 {}
+N 130 -60 130 0 {}
+N 1020 -60 1020 0 {}
+N 1280 -60 1280 0 {}
+N 1620 -60 1620 0 {}
+T {decoupling} 860 180 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -540 0 0 {name=MC2 L=8 W=8 nf=1 mult=1 ad="'8*0.29'" pd="'2*(8+0.29)'" as="'8*0.29'" ps="'2*(8+0.29)'" nrd="'0.29/8'" nrs="'0.29/8'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 -540 0 1 {name=l37 lab=VDD}
+C {lab_pin.sym} 820 -570 0 1 {name=l38 lab=VDD}
+C {lab_pin.sym} 820 -510 0 1 {name=l39 lab=VDD}
+T {0.5 pF, holds VBP when the tails switch} 840 -580 0 0 0.2 0.2 {}
+N 780 -540 780 -470 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 60 0 0 {name=MC1 L=8 W=8 nf=1 mult=1 ad="'8*0.29'" pd="'2*(8+0.29)'" as="'8*0.29'" ps="'2*(8+0.29)'" nrd="'0.29/8'" nrs="'0.29/8'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1060 60 0 1 {name=l40 lab=VSS}
+C {lab_pin.sym} 1060 30 0 1 {name=l41 lab=VSS}
+C {lab_pin.sym} 1060 90 0 1 {name=l42 lab=VSS}
+T {holds VBN when the sinks switch} 1080 45 0 0 0.2 0.2 {}
+N 960 60 1020 60 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 100 0 0 {name=C1 model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1700 130 0 0 {name=l43 lab=VSS}
+T {1.3 pF, absorbs the top-plate reset charge} 1730 85 0 0 0.2 0.2 {}
+N 1560 70 1700 70 {}

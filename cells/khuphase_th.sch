@@ -39,12 +39,9 @@ N 120 -370 120 -330 {lab=hp}
 N 120 -330 120 -300 {lab=hp}
 N 120 -330 200 -330 {lab=hp}
 N 200 -330 240 -330 {lab=hp}
-N 200 -330 200 -300 {lab=hp}
 C {lab_wire.sym} 160 -330 0 0 {name=l4 lab=hp}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 120 -270 0 0 {name=CHP model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {lab_pin.sym} 120 -240 0 1 {name=l5 lab=VSS}
-C {capa.sym} 200 -270 0 0 {name=CW1 value=5f m=1}
-C {lab_pin.sym} 200 -240 0 1 {name=l6 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 260 -330 0 0 {name=MFP
 W=40
 L=0.5
@@ -67,11 +64,8 @@ N 280 -250 280 -200 {lab=OUTP}
 N 280 -250 420 -250 {lab=OUTP}
 N 420 -250 540 -250 {lab=OUTP}
 N 420 -250 420 -200 {lab=OUTP}
-N 540 -250 540 -220 {lab=OUTP}
 N 540 -250 600 -250 {lab=OUTP}
 C {lab_pin.sym} 600 -250 0 1 {name=l9 lab=OUTP}
-C {capa.sym} 540 -190 0 0 {name=CW3 value=10f m=1}
-C {lab_pin.sym} 540 -160 0 1 {name=l10 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 260 -170 0 0 {name=MEP
 W=1
 L=0.15
@@ -87,7 +81,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 240 -170 0 0 {name=l11 lab=en}
+C {lab_pin.sym} 240 -170 0 0 {name=l11 lab=enable}
 C {lab_pin.sym} 280 -170 0 1 {name=l12 lab=VSS}
 N 280 -140 280 -100 {lab=sap}
 C {lab_wire.sym} 280 -120 0 0 {name=l13 lab=sap}
@@ -176,12 +170,9 @@ N 920 -370 920 -330 {lab=hn}
 N 920 -330 920 -300 {lab=hn}
 N 920 -330 1000 -330 {lab=hn}
 N 1000 -330 1040 -330 {lab=hn}
-N 1000 -330 1000 -300 {lab=hn}
 C {lab_wire.sym} 960 -330 0 0 {name=l26 lab=hn}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 920 -270 0 0 {name=CHN model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {lab_pin.sym} 920 -240 0 1 {name=l27 lab=VSS}
-C {capa.sym} 1000 -270 0 0 {name=CW2 value=5f m=1}
-C {lab_pin.sym} 1000 -240 0 1 {name=l28 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1060 -330 0 0 {name=MFN
 W=40
 L=0.5
@@ -204,11 +195,8 @@ N 1080 -250 1080 -200 {lab=OUTN}
 N 1080 -250 1220 -250 {lab=OUTN}
 N 1220 -250 1340 -250 {lab=OUTN}
 N 1220 -250 1220 -200 {lab=OUTN}
-N 1340 -250 1340 -220 {lab=OUTN}
 N 1340 -250 1400 -250 {lab=OUTN}
 C {lab_pin.sym} 1400 -250 0 1 {name=l31 lab=OUTN}
-C {capa.sym} 1340 -190 0 0 {name=CW4 value=10f m=1}
-C {lab_pin.sym} 1340 -160 0 1 {name=l32 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1060 -170 0 0 {name=MEN
 W=1
 L=0.15
@@ -224,7 +212,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1040 -170 0 0 {name=l33 lab=en}
+C {lab_pin.sym} 1040 -170 0 0 {name=l33 lab=enable}
 C {lab_pin.sym} 1080 -170 0 1 {name=l34 lab=VSS}
 N 1080 -140 1080 -100 {lab=san}
 C {lab_wire.sym} 1080 -120 0 0 {name=l35 lab=san}
@@ -292,7 +280,6 @@ T {matches mgp} 1240 -190 0 0 0.2 0.2 {}
 T {matches mbp} 840 35 0 0 0.2 0.2 {}
 T {control inputs} 40 320 0 0 0.3 0.3 {}
 T {boost gate} 640 320 0 0 0.3 0.3 {}
-T {estimated wire loads} 1600 330 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 400 0 0 {name=MT1
 W=1
 L=0.15
@@ -390,9 +377,9 @@ spiceprefix=X
 }
 C {lab_pin.sym} 520 370 0 1 {name=l61 lab=VDD}
 C {lab_pin.sym} 480 400 0 0 {name=l62 lab=enb}
-C {lab_pin.sym} 520 430 0 1 {name=l63 lab=en}
+C {lab_pin.sym} 520 430 0 1 {name=l63 lab=enable}
 C {lab_pin.sym} 520 400 0 1 {name=l64 lab=VDD}
-T {restores en for the enable switches} 550 350 0 0 0.2 0.2 {}
+T {restores the enable for the sink switches, a node apart from the EN pin} 550 350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 550 0 0 {name=MT6
 W=0.42
 L=0.15
@@ -408,7 +395,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 520 520 0 1 {name=l65 lab=en}
+C {lab_pin.sym} 520 520 0 1 {name=l65 lab=enable}
 C {lab_pin.sym} 480 550 0 0 {name=l66 lab=enb}
 C {lab_pin.sym} 520 580 0 1 {name=l67 lab=VSS}
 C {lab_pin.sym} 520 550 0 1 {name=l68 lab=VSS}
@@ -429,10 +416,10 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 720 370 0 1 {name=l69 lab=VDD}
-C {lab_pin.sym} 680 400 0 0 {name=l70 lab=en}
+C {lab_pin.sym} 680 400 0 0 {name=l70 lab=enable}
 C {lab_pin.sym} 720 430 0 1 {name=l71 lab=boostb}
 C {lab_pin.sym} 720 400 0 1 {name=l72 lab=VDD}
-T {nand of en and trackb} 750 350 0 0 0.2 0.2 {}
+T {nand of enable and trackb} 750 350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 400 0 0 {name=MT8
 W=0.84
 L=0.15
@@ -469,7 +456,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 720 520 0 1 {name=l77 lab=boostb}
-C {lab_pin.sym} 680 550 0 0 {name=l78 lab=en}
+C {lab_pin.sym} 680 550 0 0 {name=l78 lab=enable}
 C {lab_pin.sym} 720 580 0 1 {name=l79 lab=stack}
 C {lab_pin.sym} 720 550 0 1 {name=l80 lab=VSS}
 T {doubled for the series pair} 750 560 0 0 0.2 0.2 {}
@@ -533,13 +520,4 @@ C {lab_pin.sym} 1080 550 0 0 {name=l90 lab=boostb}
 C {lab_pin.sym} 1120 580 0 1 {name=l91 lab=VSS}
 C {lab_pin.sym} 1120 550 0 1 {name=l92 lab=VSS}
 T {minimum} 1150 560 0 0 0.2 0.2 {}
-C {capa.sym} 1700 450 0 0 {name=CW5 value=8f m=1}
-C {lab_pin.sym} 1700 420 0 1 {name=l93 lab=trackb}
-C {lab_pin.sym} 1700 480 0 1 {name=l94 lab=VSS}
-C {capa.sym} 1800 450 0 0 {name=CW6 value=5f m=1}
-C {lab_pin.sym} 1800 420 0 1 {name=l95 lab=en}
-C {lab_pin.sym} 1800 480 0 1 {name=l96 lab=VSS}
-C {capa.sym} 1900 450 0 0 {name=CW7 value=5f m=1}
-C {lab_pin.sym} 1900 420 0 1 {name=l97 lab=boost}
-C {lab_pin.sym} 1900 480 0 1 {name=l98 lab=VSS}
-T {switch gate line 8 ff and enable lines 5 ff, with the hold nodes (5 ff) and outputs (10 ff) beside them} 1600 520 0 0 0.2 0.2 {}
+
