@@ -28,7 +28,7 @@ $(COSIM): rtl/khuphase_ctrl_cosim.v rtl/khuphase_ctrl.sv rtl/khuphase_clock_gate
 	cd $(BUILD)/cosim && ngspice -b -q vlnggen -- -Wno-fatal $(CURDIR)/rtl/khuphase_ctrl_cosim.v $(CURDIR)/rtl/khuphase_ctrl.sv $(CURDIR)/rtl/khuphase_clock_gate.sv > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
 	@test -f $@ || { cat $(BUILD)/cosim/vlnggen.log; echo "vlnggen made no $@"; exit 1; }
 
-LAYOUTS := khuphase_dac khuphase_dac_drive khuphase_th khuphase_bias
+LAYOUTS := khuphase_dac khuphase_dac_drive khuphase_th khuphase_bias khuphase_comp
 layout: $(LAYOUTS:%=$(BUILD)/layout/%.gds)
 
 # internal nets that benches probe, which the extracted netlists must keep by name

@@ -7,3 +7,5 @@ th_track found the time of the lowest output with `meas ... when v(outp)=MIN`, w
 ## Fix
 
 The bench now forms the headroom trace, the drain voltage of the 1 uA sink device less its vdsat, and takes its minimum over the EN window. This is the worst headroom of the sink, which occurs at the lowest output.
+
+Once the track-and-hold was drawn, the device behind that vdsat had no name of its own in the extracted netlist, whose devices are numbered. The bench now prints the lowest drain voltage of the gated sink, `sink_drain_min_v`, read on the labelled net `sap`, which both views carry.
