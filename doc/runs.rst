@@ -768,3 +768,95 @@ without the contention of eight runs, so the run is expected near 65 to 70 minut
 The planted faults read: ctrl_odd_octant_sign 303 failures, ctrl_register_without_reset 5 unknown
 outputs, comp_pair_finger_width 5.709 mV of offset sigma, and comp_load_width_length_swapped
 sndr_span_db from 1.268 to 3.269 dB over the three corners, outside the limit at two of them.
+
+R16 Solver and print step, old decks against new
+------------------------------------------------
+
+The decks of commit 85a7b22 (Sparse solver, 2 ns print step in the whole-converter decks) were run
+beside the same decks with ``.options klu`` in every transient deck and a 10 ns print step in
+convert, wake, decode and power, on the schematic netlists of commit c658a7f (the DAC array
+extracted), at each corner, on 2026-12-23. The old decks ran twice, at their own tolerance and at
+the other one (reltol 1e-3 where a deck sets none, 1e-4 where it sets 1e-4, th_held and th_sample),
+and the difference of those two runs is the old deck's own scatter. Each tolerance below lies above
+that scatter.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Corner
+     - Old
+     - Old, other reltol
+     - New
+     - Tolerance
+   * - th_settle settle_err_mv
+     - tt / ss_cold / ff_hot
+     - 0.0963 / 0.0437 / 0.1769
+     - 0.0957 / 0.0431 / 0.1766
+     - 0.0963 / 0.0438 / 0.1769
+     - 0.001
+   * - th_sample sample_err_900_mv
+     - tt / ss_cold / ff_hot
+     - 0.0275 / 0.0114 / 0.0447
+     - 0.0142 / 0.0061 / 0.0267
+     - 0.0275 / 0.0144 / 0.0447
+     - 0.02
+   * - dac_drive bbm_gap_ns
+     - tt / ss_cold / ff_hot
+     - 0.750 / 1.300 / 0.500
+     - 0.743 / 1.308 / 0.501
+     - 0.750 / 1.300 / 0.500
+     - 0.01
+   * - agreement, comparator input at the strobe of each trial (mV), largest difference over the 30
+       trials that both runs made
+     - tt / ss_cold / ff_hot
+     -
+     - 0.086 / 0.061 / 0.158
+     - 0.000 / 0.000 / 0.000
+     - 0.2
+   * - agreement threshold_err_deg
+     - tt / ss_cold / ff_hot
+     - 0.0312 / 0.0625 / 0.0000
+     - 0.0625 / 0.0625 / 0.0625
+     - 0.0312 / 0.0625 / 0.0000
+     - one bisection step (0.0312)
+
+The agreement deck keeps its 1 ns step, so KLU alone separates its old and new runs, and the strobe
+inputs agree to the last printed digit. The comparator offset found by bisection has no old deck, as
+the bisection bench is new; its solver check is under R17.
+
+With the new decks every decode run read its eight codes at every corner, as the old ones did
+(CI of fd0941a), and printed its smallest comparator input at a strobe:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss_cold
+     - ff_hot
+   * - decode_0 margin_mv
+     - 22.260
+     - 22.493
+     - 21.972
+   * - decode_1 margin_mv
+     - 22.268
+     - 22.453
+     - 21.960
+   * - decode_2 margin_mv
+     - 22.251
+     - 22.459
+     - 21.947
+   * - decode_3 margin_mv
+     - 22.294
+     - 22.482
+     - 21.974
+   * - decode_900mvpp margin_mv
+     - 33.159
+     - 33.176
+     - 32.806
+
+convert read its eight codes and wake its two at each corner. One whole-converter run took 51 to
+58 CPU s with the new decks (decode_0 at tt: 58.0 s; convert at tt: 55.8 s; wake: 20 to 23 s). A
+decode_0 run at tt with a 20 ns print step took 54.7 s and read a margin of 22.27 mV, so the step
+was left at 10 ns.

@@ -3,11 +3,11 @@ source [file join [file dirname [info script]] common.tcl]
 proc grid {v} {expr {round($v * 200) / 200.}}
 
 # kit cells, one for each size
-proc kit {model w l top bottom} {
+proc kit {model w l top bottom {nf 1}} {
     global kitcell
-    set key "$model $w $l $top $bottom"
+    set key "$model $w $l $top $bottom $nf"
     if {![info exists kitcell($key)]} {
-        set kitcell($key) [magic::gencell_makecell sky130::sky130_fd_pr__$model w $w l $l guard 0 topc $top botc $bottom]
+        set kitcell($key) [magic::gencell_makecell sky130::sky130_fd_pr__$model w $w l $l nf $nf guard 0 topc $top botc $bottom]
     }
     return $kitcell($key)
 }
@@ -190,16 +190,32 @@ rect m4 [expr {$xinp - 0.25}] [expr {-[pady n2 t]}] [expr {$xinp + 0.25}] $yline
 rect m4 [expr {$xinn - 0.25}] -$yline [expr {$xinn + 0.25}] [pady n2 t]
 
 # tail source M5, enable switch M6 and enable inverter, west of the pair in their own n-well
-fet M5 pfet_01v8 12 2 1 0 -10.2 0.18
 fet M6 pfet_01v8 2 0.15 1 0 -12.4 0.18
 fet M16 pfet_01v8 0.84 0.15 0 1 -13.6 -0.18
 fet M17 nfet_01v8 0.42 0.15 0 1 -15.3 -0.41
-rect nwell -14.2 -6.4 -8.7 6.7
-foreach y [list $ysource -$ysource] {
-    stack [right M5] $y 1 3
-    rect m3 [right M5] [expr {$y - 0.25}] [source n4] [expr {$y + 0.25}]
+rect nwell -14.2 -7.4 -8.7 7.4
+
+# M5 is drawn in 2 um fingers like the bias cell's VBP reference, because the narrow-width
+# effect moves a mirror's ratio between unequal fingers. The kit cell is turned so that its six
+# fingers stack north to south with their gate pads east. vt takes the middle strip and the two
+# 4.58 um off it, and vs the other four.
+set xtail -10.3
+box values 0 0 0 0
+getcell [kit pfet_01v8 2 2 1 0 6] 90 child 0 0 parent [um $xtail] 0
+set xvt [expr {$xtail - 0.7}]
+set xvs [expr {$xtail + 0.35}]
+set xgate [expr {$xtail + 1.14}]
+foreach k {-3 -2 -1 0 1 2 3} {
+    via1 [expr {$k % 2 ? $xvs : $xvt}] [expr {$k * 2.29}]
 }
-rect m1 [right M6] -0.15 [left M5] 0.15
+rect m2 [expr {$xvt - 0.19}] -4.58 [expr {$xvt + 0.19}] 4.58
+rect m2 [expr {$xvs - 0.19}] -6.87 [expr {$xvs + 0.19}] 6.87
+rect m1 [expr {$xgate - 0.115}] -6.705 [expr {$xgate + 0.115}] 6.705
+foreach y [list $ysource -$ysource] {
+    stack $xvs $y 2 3
+    rect m3 $xvs [expr {$y - 0.25}] [source n4] [expr {$y + 0.25}]
+}
+rect m1 [right M6] -0.15 [expr {$xtail - 1.0}] 0.15
 rect m1 [right M16] -0.15 [left M6] 0.15
 rect m1 [expr {[right M17] - 0.115}] -0.3 [expr {[left M16] + 0.115}] -0.1
 rect m1 [expr {[left M16] - 0.115}] $dhi(M16) [expr {[left M16] + 0.115}] 1.435
@@ -457,7 +473,7 @@ rect m1 [expr {$xstrobe - 0.145}] [expr {-$ypad - 0.115}] [expr {$xstrobe + 0.14
 pin STROBE m1 [expr {$xstrobe - 0.145}] [expr {-$ypad - 0.115}] [expr {$xstrobe + 0.145}] [expr {-$ypad + 0.3}]
 pin OUT m1 [expr {$jog(n5) - 0.115}] 1.6 [expr {$jog(n5) + 0.115}] 2.8
 pin EN m1 [expr {$fx(M17) - 0.145}] [expr {[pady M17 b] - 0.115}] [expr {$fx(M17) + 0.145}] [expr {[pady M17 b] + 0.115}]
-pin VBP m1 [expr {$fx(M5) - 0.98}] [expr {[pady M5 t] - 0.115}] [expr {$fx(M5) + 0.98}] [expr {[pady M5 t] + 0.115}]
+pin VBP m1 [expr {$xgate - 0.115}] -0.92 [expr {$xgate + 0.115}] 0.92
 pin INP m4 [expr {$xinp - 0.25}] [expr {$yline - 0.5}] [expr {$xinp + 0.25}] $yline
 pin INN m4 [expr {$xinn - 0.25}] -$yline [expr {$xinn + 0.25}] [expr {0.5 - $yline}]
 pin VDD m4 -13.7 [expr {$yvdd - 0.3}] -13.1 [expr {$yvdd + 0.3}]
