@@ -111,9 +111,9 @@ Electrical characteristics
 
 VDD = 1.8 V and 27 C at tt, 1.62 V and -40 C at ss_cold (resistors and capacitors high), 1.98 V and
 85 C at ff_hot (low), IBIAS = 1 uA, inputs at 1.2 V common mode through 10 kOhm a pin, 12 MHz clock.
-Min and max are over the three corners, typical is tt. The source column says whether a figure comes
-from the model, from transistors with the schematic netlists of the cells, or from transistors with
-the DAC array extracted from its layout.
+Min and max are over the three corners, typical is tt. Every transistor figure comes from the netlists
+that Magic extracts from the five drawn cells, with their wiring capacitance, and the source column
+says whether a figure comes from those or from the model.
 
 .. list-table::
    :header-rows: 1
@@ -143,81 +143,135 @@ the DAC array extracted from its layout.
      - 32
      - of 32
      - extracted, CI run (decode_0 to decode_3)
-   * - SNDR, 600 mVpp, 62.01 kHz phase tone, worst of ten offset draws
+   * - Smallest comparator input at a strobe, 32 bin centres, 600 mVpp
+     - 21.66
+     - 22.00
+     - 22.18
+     - mV
+     - extracted, CI run (smallest margin_mv of decode_0 to decode_3 at each corner: 22.00 at tt, 22.18 at ss_cold, 21.66 at ff_hot)
+   * - SNDR, 600 mVpp, 62.01 kHz phase tone, worst of ten draws
+     - 30.65
+     - 30.67
      - 30.69
-     - 30.69
-     - 30.71
      - dB
-     - model, R11
+     - model, CI run
    * - SNDR departure from 600 mVpp, 300 to 900 mVpp
-     - 0.69
-     - 0.72
-     - 0.72
+     - 0.79
+     - 0.80
+     - 0.80
      - dB
-     - model, R11
+     - model, CI run
    * - SNDR departure from 600 mVpp, 200 to 900 mVpp
-     - 1.38
-     - 1.43
-     - 1.43
+     - 1.45
+     - 1.48
+     - 1.53
      - dB
-     - model, R11
+     - model, CI run
    * - ERBW
      - 449.7
      -
      -
      - kHz
-     - model, R11, end of the sweep
+     - model, CI run, end of the sweep
    * - DNL, largest
      - 0.176
      - 0.180
      - 0.180
      - LSB
-     - model, R11
+     - model, CI run
    * - INL, largest
-     - 0.113
+     - 0.117
      - 0.117
      - 0.117
      - LSB
-     - model, R11
+     - model, CI run
    * - In-octant thresholds (ideal 11.31, 21.80, 34.99)
      -
-     - 11.26, 21.79, 34.98
+     - 11.26, 21.82, 35.01
      -
      - deg
-     - extracted, R12
+     - extracted, CI run (agreement)
    * - Model against transistors, thresholds
      - 0.000
-     - 0.031
+     - 0.063
      - 0.063
      - deg
-     - model and extracted, R12 and CI run
+     - model and extracted, CI run
    * - Comparator offset, sigma of 30 samples
      -
-     - 3.43
+     - 3.05
      -
      - mV
-     - schematic, CI run
+     - extracted, CI run (3.43 on the schematic, CI run of fd0941a)
+   * - Comparator systematic offset, bisected, no mismatch
+     - 0.024
+     - 0.034
+     - 0.044
+     - mV
+     - extracted, CI run (comp_systematic)
    * - Comparator input-referred noise
-     - 0.282
-     - 0.318
-     - 0.348
+     - 0.221
+     - 0.252
+     - 0.277
      - mVrms
-     - schematic, .noise estimate, CI run
+     - extracted, .noise estimate, CI run
+   * - Held-pair offset, 600 mVpp, no mismatch
+     - 0.006
+     - 0.006
+     - 0.008
+     - mV
+     - extracted, CI run (th_pair_offset)
+   * - Held-pair offset, largest of ten mismatch samples
+     - 2.84
+     - 2.90
+     - 3.01
+     - mV
+     - extracted, CI run (model bench, th_lag)
+   * - Track-mode lag of the held path
+     - 6.98
+     - 8.07
+     - 9.18
+     - ns
+     - extracted, CI run (model bench, th_lag)
    * - DAC top-plate attenuation alpha
      - 0.853
      - 0.859
      - 0.864
      -
-     - extracted, R9
-   * - Held-path gain, 300 mV input
-     - 0.898
-     - 0.902
-     - 0.905
-     -
-     - schematic, R11
+     - extracted, CI run (model bench)
+   * - Break-before-make gap, smallest
+     - 0.70
+     - 1.05
+     - 1.85
+     - ns
+     - extracted, CI run (bbm_gap)
    * - Analog power, converting
      -
-     - 43.00
+     - 46.28
+     -
+     - uW
+     - extracted, CI run (power)
+   * - of which bias cell and IBIAS pin
+     -
+     - 6.14
+     -
+     - uW
+     - extracted, CI run (power)
+   * - of which track-and-holds
+     -
+     - 28.31
+     -
+     - uW
+     - extracted, CI run (power)
+   * - of which comparators
+     -
+     - 6.52
+     -
+     - uW
+     - extracted, CI run (power)
+   * - of which DACs and drives
+     -
+     - 5.30
      -
      - uW
      - extracted, CI run (power)
@@ -226,32 +280,38 @@ the DAC array extracted from its layout.
      - 11.52
      -
      - uW
-     - routed logic, R14
+     - routed logic, R14 and CI run
+   * - Supply current with PD high
+     - 4.5
+     - 8.3
+     - 645
+     - nA
+     - extracted, R18 (pd_current); the max is ff_hot
    * - Conversions right after PD falls
      - 2
      - 2
      - 2
      - first two
      - extracted, CI run (startup)
-   * - DAC area, drawn
-     -
-     - 5921
-     -
-     - um2
-     - layout, CI run
 
-The CI run is that of 2026-12-23 on commit 969b964, whose model, logic and flow figures equal
-those of the recorded runs named beside them. The recorded runs (R9 and later) are described in the recorded runs document. Comparator
-noise is an estimate from .noise, because ngspice has no periodic noise analysis. It integrates the
-latch-node noise with the precharge switch open over the preamplifier's noise bandwidth gm/(4C) and
-divides by its gain.
+The CI run is that of 2026-12-23 on a clean clone of commit 3a04205. The recorded runs are described
+in the recorded runs document. Comparator noise is an estimate from .noise, because ngspice has no
+periodic noise analysis. It integrates the latch-node noise with the precharge switch open over the
+preamplifier's noise bandwidth gm/(4C) and divides by its gain. The power split comes from the power
+bench, which meters each block's supply in a copy of the core, and its four shares add up to the
+total.
 
 The model takes the held gain and coupling, alpha, the DAC ratios, the top-plate offset and the
-comparators' offset and noise from block simulations at the corner of the run. It holds the input as
-it is at the sampling edge, with no term for the track-mode bandwidth of the input switch and hold
-capacitor, so its ERBW is an upper bound. It takes the held reference at the first strobe for all
-three steps, and leaves out the follower's settling after the R6 step, which is under 0.19 mV at
-every corner (CI run, th_settle_900mvpp and th_settle_900mvpp_lowv).
+comparators' systematic offset, offset sigma and noise from block simulations at the corner of the
+run. Draw n of the model takes each channel's held offset, gain and track-mode lag from fixed-seed
+mismatch sample n of the held path. Each channel is held as the input was its own lag before the
+sampling edge, so the difference between the I and Q lags acts on every tone (up to 0.56 ns at tt
+and 0.69 ns at ss_cold among the ten samples). A lag or an amplitude loss common to I and Q moves no
+phase, so the ERBW rests on that difference alone. It moves the SNDR at 449.7 kHz by under 0.03 dB
+from its value at 62 kHz, so the ERBW stands at the end of the sweep, the highest coherent tone
+below 500 kHz. The model takes the held reference at the first strobe for all three steps and
+leaves out the follower's settling after the R6 step, which is under 0.19 mV at every corner (CI
+run, th_settle_900mvpp and th_settle_900mvpp_lowv).
 
 Curves
 ------
@@ -272,9 +332,19 @@ SNDR against phase tone frequency, 600 mVpp (model, R11):
 
 .. image:: plot_sndr_frequency.png
 
-Layout of the DAC array, 76.2 um by 77.7 um (``layout/khuphase_dac.tcl``):
+Layouts, each from one Magic script in ``layout/``: the DAC array (76.2 um by 77.7 um), the
+comparator (46.1 um by 26.2 um), the track-and-hold (59.0 um by 58.6 um), the bias cell (85.9 um by
+26.0 um) and the DAC drive (170.7 um by 6.6 um):
 
 .. image:: khuphase_dac_layout.png
+
+.. image:: khuphase_comp_layout.png
+
+.. image:: khuphase_th_layout.png
+
+.. image:: khuphase_bias_layout.png
+
+.. image:: khuphase_dac_drive_layout.png
 
 The curves are made by ``make plots`` (``doc/plots.tcl`` with gnuplot, from a model run at every
 corner, and ``layout/plot.py`` with KLayout).

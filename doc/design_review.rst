@@ -254,3 +254,110 @@ rows below give each finding with the run or test that covers it.
      - The project's row flow_gating (gating_slack_ns, 0.323 ns) and flow_setup and flow_hold in CI,
        recorded run R14 and the failure note on the strobe gates.
 
+
+Review of the signed-off converter
+----------------------------------
+
+The signed-off converter was read as a designer reads it (netlists, both sign-off reports, the layout
+picture, the datasheet and trial runs of one convert deck with other solver settings), and the plan
+for the drawn core and a 6-bit variant was then worked through by hand against the built project.
+The B rows come from the first reading and the D rows from the second. D2 and D3 bear on the 6-bit
+variant, which is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - The converter's sign-off spent about 70 % of its CPU time in whole-converter transients on
+       the Sparse solver with a 2 ns largest step, so a slower 2-core machine could pass CI's 2-hour
+       limit once the drawn cells and the variant are added.
+     - serious
+     - KLU in every transient deck, the noise deck left on the Sparse solver, and a 10 ns print step
+       in convert, wake, decode and power. The bench of the held path's lag samples only the first
+       conversion, and the latch-load fault is caught by the comparator's own systematic-offset row
+       in place of a model run at three corners.
+     - Recorded run R16 (old and new decks side by side) and R17 (CPU of the old and the new
+       sign-off on one machine).
+   * - B2
+     - Only the DAC array was drawn, so the comparators' layout offset and latch balance, the
+       followers' matching and the drive's gap after extraction were seen by no run.
+     - serious
+     - The comparator, the track-and-hold, the bias cell and the DAC drive are drawn, each with its
+       configuration of kind analog and its row, and every row of signoff/khuphase.toml runs on the
+       five extracted cells.
+     - comp_systematic, th_pair_offset, bias_wake and bbm_gap in CI, and every converter row on
+       extracted cells in CI.
+   * - B3
+     - The 30-sample sigma row cannot see a trip point moved alike in every sample, as the latch-load
+       fault did by 16.65 mV.
+     - minor
+     - The drawn comparator's row comp_systematic holds the bisected trip point to 0.5 mV at every
+       corner with no mismatch.
+     - comp_systematic in CI, which catches the faults comp_load_width_length_swapped and
+       comp_xn_link_off_mirror.
+   * - B4
+     - The model drew the comparators' offsets alone, so the followers' pair offsets and the I-to-Q
+       gain mismatch were in no model figure.
+     - minor
+     - The model bench runs th_lag in ten fixed-seed mismatch samples at its corner, and draw n of the
+       model takes the held offset and gain of each channel from sample n.
+     - sndr and sndr_range in CI, which print the largest held offset and gain error of the draws.
+   * - B5
+     - ERBW read the end of the sweep because the model held the input as it was at the sampling
+       edge.
+     - minor
+     - Each channel of draw n is sampled its own measured track-mode lag before the edge, so the
+       I-to-Q lag difference of the samples acts on the tones. The datasheet states what ERBW rests
+       on.
+     - erbw in CI (stretch), with held_lag_ns and held_skew_max_ns printed by the model bench.
+   * - B6
+     - The datasheet gave no supply current in power-down and no split of the power by block.
+     - minor
+     - The power bench meters each block's supply in a copy of the core and prints its share, and
+       pd_current prints the supply current with PD high.
+     - power in CI; pd_current at every corner (recorded run R18).
+   * - B7
+     - The comparator and bias schematics joined their pins by labels alone.
+     - minor
+     - Both are redrawn with wires on their signal paths.
+     - LVS of each drawn cell in CI.
+   * - D1
+     - comp_offset reads on a 0.833 mV grid, so a 0.5 mV systematic row on it would hide a window of
+       about 0.42 mV, and the model took its systematic offset from the same reading.
+     - serious
+     - comp_trip bisects a DC differential input to under 10 uV from below and from above, and
+       prints the mean of the two trip points. The model takes its systematic offset from it.
+     - comp_systematic in CI; the model bench's offset_v; solver check in recorded run R17.
+   * - D2
+     - The 6-bit budget left out the followers' pair offset, so the ten-sample row of the variant
+       would fail about three seed sets in four.
+     - serious
+     - Followers of the variant at four times the gate area, and a budget with 0.5 degree of
+       systematic error.
+     - Not built: the 6-bit variant stands in the pending list.
+   * - D3
+     - Halving the comparator's offset by size would pull alpha to 0.65 to 0.74 and load the
+       followers with 150 to 300 fF more.
+     - serious
+     - The variant keeps the 5-bit pair and trims the latch's balance at wake.
+     - Not built: the 6-bit variant stands in the pending list.
+   * - D4
+     - The planned accuracy checks were finer than the benches resolve or within the solver's own
+       scatter, and covered one convert run at tt.
+     - serious
+     - Continuous figures compared at three corners, each tolerance above the old deck's scatter
+       between reltol 1e-3 and 1e-4, with every block deck on its own step.
+     - Recorded runs R16 and R17.
+   * - D5
+     - comp_noise and th_track probe internal nets (xp, xn, hp, hn, sap), which a layout labelling
+       only its ports would extract under generated names.
+     - serious
+     - The layout scripts label those nets, and ``make layout`` fails when one is missing from the
+       extracted netlist. th_track no longer reads a device's vdsat by name.
+     - ``make layout`` in CI, and comp_noise on the extracted comparator in CI.

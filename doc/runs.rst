@@ -860,3 +860,196 @@ convert read its eight codes and wake its two at each corner. One whole-converte
 58 CPU s with the new decks (decode_0 at tt: 58.0 s; convert at tt: 55.8 s; wake: 20 to 23 s). A
 decode_0 run at tt with a 20 ns print step took 54.7 s and read a margin of 22.27 mV, so the step
 was left at 10 ns.
+
+R17 CPU of the old and the new sign-off, and the bisection's solver check
+-------------------------------------------------------------------------
+
+Both sign-offs ran as ``.ci/run`` on clean clones with an empty HOME on the 8-core build machine in
+the session of 2026-12-23, the old one while three layout helpers and the runs of R16 shared the
+machine, the new one with two helpers' runs beside it. GNU time gave the CPU seconds of each
+``signoff run``, children included.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sign-off
+     - Configurations
+     - Wall of CI (s)
+     - CPU (s)
+   * - commit fd0941a
+     - khuphase_dac 45.1, khuphase 5791.3
+     - 980
+     - 5836.4
+   * - commit 3a04205
+     - khuphase_bias 20.4, khuphase_comp 249.2, khuphase_dac 37.2, khuphase_dac_drive 106.8,
+       khuphase_th 21.7, khuphase 4888.1
+     - 882
+     - 5323.4
+
+The new sign-off takes 91 % of the old one's CPU time, against the aim of 40 %. KLU and the 10 ns
+print step cut one convert run at tt from 105.7 to 55.8 CPU s on the schematic cells (old deck run
+alone in the same session; new deck in R16), and the extracted cells put a whole-converter run back
+up to about 72 s, because their wiring capacitance couples nets that were apart. The 32 whole-converter runs that the locked rows need (convert at three corners and in
+ten samples, wake, four decode benches and decode_900mvpp at three corners, power) take about
+2300 CPU s, which is 39 % of the old sign-off alone. The rest is the model at three corners (about
+900 s with its block decks, which gained the held path's samples), the agreement bench (about
+650 s), comp_offset in 30 samples (about 260 s), the flow and the logic bench, and the five cell
+configurations (435 s). Three attempts are on record: KLU with the 10 ns step (R16); a 20 ns step,
+which cut decode_0 by 6 % only and was not kept; and the lag bench sampling in the first conversion
+(a third of its first form's time) with the latch-load fault moved from a model run at three corners
+to the comparator's own row. Reaching 40 % would take away runs that locked rows need, so the aim
+stays open in the pending list with these figures.
+
+The bisected trip point of comp_trip was run on the first drawn comparator (commit 67c6dfc) with
+KLU, with the Sparse solver, and with the Sparse solver at reltol 1e-4:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - KLU, offset (mV)
+     - Sparse, offset (mV)
+     - Sparse at 1e-4, offset (mV)
+   * - tt
+     - -0.0244
+     - -0.0244
+     - -0.0293
+   * - ss_cold
+     - -0.0195
+     - -0.0195
+     - -0.0195
+   * - ff_hot
+     - -0.0391
+     - -0.0391
+     - -0.0391
+
+KLU and Sparse give the same trip points to the last bisection step, and the tolerance scatter is
+one step of about 5 uV in the mean of the two trip points, under the bench's 10 uV resolution.
+
+R18 Drawn core: cells, power-down current and the crossing corners
+------------------------------------------------------------------
+
+Each drawn cell passes Magic's full rules and the kit's KLayout deck with no error and matches its
+schematic in LVS (signoff run of each cell's configuration in the CI run of commit 3a04205). On the
+extracted cells, in runs of ``signoff sim signoff/CELL.toml BENCH``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Schematic
+     - Extracted, tt / ss_cold / ff_hot
+   * - comp_trip trip point from below and from above (mV)
+     - 0.005 / -0.005 at tt
+     - 0.083 / -0.151, 0.151 / -0.200, 0.093 / -0.181
+   * - comp_trip systematic_mv
+     - 0 at tt
+     - 0.034 / 0.024 / 0.044
+   * - comp_noise noise_mvrms
+     - 0.318 / 0.282 / 0.348 (CI run of fd0941a)
+     - 0.252 / 0.221 / 0.277
+   * - th_offset pair_offset_mv
+     - 0 at tt
+     - 0.006 / 0.006 / 0.008
+   * - th_track gain
+     - 0.9018 at tt
+     - 0.9017 / 0.8975 / 0.9047
+   * - bias_wake bias_err_pct
+     - 0.0048 at tt, comparators as full schematics
+     - 0.000015 / 0.000043 / 0.000017
+   * - dac_drive bbm_gap_ns
+     - 0.745 / 1.30 / 0.488
+     - 1.05 / 1.85 / 0.70
+   * - dac_drive drive_energy_pj
+     - 5.37 / 4.04 / 7.16
+     - 9.26 / 7.20 / 11.92
+
+The comparator's tail carries 2.79 uA at tt on the extracted cells (a DC run of the extracted
+comparator and bias), against 2.21 uA on the schematics and 1.68 uA on the first drawing with one
+12 um tail finger. The drive uses about half as much energy again when drawn, from its 324.9 fF of
+wiring, which is part of the power row's rise from 43.00 to 46.28 uW.
+
+With PD held high (``pd_current``, extracted cells, commit 3a04205):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - idd_pd_na
+     - pd_power_nw
+   * - tt
+     - 8.31
+     - 17.3
+   * - ss_cold
+     - 4.53
+     - 9.9
+   * - ff_hot
+     - 645.3
+     - 1279.8
+
+At ff_hot the leakage of the LVT followers, pairs and the VCM diode at 85 C sets the figure.
+
+``make crossings`` ran each block's shortest bench on the extracted cells at the five crossing
+corners of R7 (commit 3a04205 with the comparator's tail in 2 um fingers):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and figure
+     - ss_cold_nominal_rc
+     - ss_cold_low_rc
+     - ff_hot_lowv
+     - ff_hot_high_rc
+     - ff_lowv_high_rc
+   * - comp_cm, four decisions right, slowest delay (ns)
+     - 4, 31.70
+     - 4, 31.60
+     - 4, 30.47
+     - 4, 25.56
+     - 4, 30.72
+   * - comp_noise noise_mvrms
+     - 0.221
+     - 0.221
+     - 0.281
+     - 0.277
+     - 0.281
+   * - th_track out_min_v / out_max_v
+     - 0.364 / 0.814
+     - 0.363 / 0.814
+     - 0.493 / 0.951
+     - 0.491 / 0.951
+     - 0.492 / 0.949
+   * - th_settle settle_err_mv
+     - 0.067
+     - 0.084
+     - 0.189
+     - 0.096
+     - 0.186
+   * - th_sample sample_err_900_mv
+     - 0.026
+     - 0.011
+     - 0.032
+     - 0.038
+     - 0.042
+   * - dac_ratio threshold_shift_deg
+     - 0.0060
+     - 0.0019
+     - 0.0014
+     - 0.0011
+     - 0.0012
+   * - dac_drive bbm_gap_ns
+     - 1.85
+     - 1.85
+     - 1.20
+     - 0.70
+     - 1.20
+   * - wake codes_right
+     - 2
+     - 2
+     - 2
+     - 2
+     - 2
+
+Every figure meets its row. The comparator and its SR latch now take up to 31.7 ns at the slow and
+cold crossings, against 25.1 ns on the schematic (R7) and the plan's 25 ns, inside the 41.7 ns half
+cycle. The extracted latch nodes carry 18.1 fF each against the schematic's 6 fF estimate.

@@ -21,5 +21,8 @@ while not layer.at_end():
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
+# 900 pixels wide, as tall as the cell's shape needs, 860 at the most
 view.zoom_fit()
-view.save_image(png, 900, 860)
+box = view.active_cellview().layout().top_cell().dbbox()
+height = min(860, max(120, round(900 * box.height() / box.width()) + 40))
+view.save_image(png, 900, height)
