@@ -24,6 +24,17 @@ proc stack {x y from to} {
     for {set l $from} {$l < $to} {incr l} {pad [lindex $cut $l] $x $y [lindex $cutsize $l]}
 }
 
+# straight wires, as wide as the via pads of stack on met2 and above so that no notch is left
+array set wide {m1 0.3 m2 0.38 m3 0.5 m4 0.5}
+proc hline {layer x1 x2 y {w {}}} {
+    if {$w eq {}} {set w $::wide($layer)}
+    rect $layer [expr {min($x1, $x2)}] [expr {$y - $w/2.}] [expr {max($x1, $x2)}] [expr {$y + $w/2.}]
+}
+proc vline {layer x y1 y2 {w {}}} {
+    if {$w eq {}} {set w $::wide($layer)}
+    rect $layer [expr {$x - $w/2.}] [expr {min($y1, $y2)}] [expr {$x + $w/2.}] [expr {max($y1, $y2)}]
+}
+
 proc place {cell x y} {
     box values 0 0 0 0
     getcell $cell child 0 0 parent [um $x] [um $y]

@@ -1,16 +1,5 @@
 source [file join [file dirname [info script]] common.tcl]
 
-# straight wires, as wide as the via pads of stack on met2 and above so that no notch is left
-array set wide {m1 0.3 m2 0.38 m3 0.5 m4 0.5}
-proc hline {layer x1 x2 y {w {}}} {
-    if {$w eq {}} {set w $::wide($layer)}
-    rect $layer [expr {min($x1, $x2)}] [expr {$y - $w/2.}] [expr {max($x1, $x2)}] [expr {$y + $w/2.}]
-}
-proc vline {layer x y1 y2 {w {}}} {
-    if {$w eq {}} {set w $::wide($layer)}
-    rect $layer [expr {$x - $w/2.}] [expr {min($y1, $y2)}] [expr {$x + $w/2.}] [expr {max($y1, $y2)}]
-}
-
 # device cells, nfets with their gate contacts on top and pfets with theirs below, facing the channel
 set nfet {sky130::sky130_fd_pr__nfet_01v8}
 set pfet {sky130::sky130_fd_pr__pfet_01v8}
