@@ -294,7 +294,7 @@ says whether a figure comes from those or from the model.
      - first two
      - extracted, CI run (startup)
 
-The CI run is that of 2026-12-23 on a clean clone of commit 3a04205. The recorded runs are described
+The CI run is that of 2026-12-23 on a clean clone of commit 0223002, whose figures equal those of the CI run of commit 3a04205. The recorded runs are described
 in the recorded runs document. Comparator noise is an estimate from .noise, because ngspice has no
 periodic noise analysis. It integrates the latch-node noise with the precharge switch open over the
 preamplifier's noise bandwidth gm/(4C) and divides by its gain. The power split comes from the power
@@ -316,19 +316,19 @@ run, th_settle_900mvpp and th_settle_900mvpp_lowv).
 Curves
 ------
 
-Codes against input phase, slow ramp at 600 mVpp (model at tt, R11):
+Codes against input phase, slow ramp at 600 mVpp (model at tt, ``make plots`` on commit 0223002):
 
 .. image:: plot_codes.png
 
-Spectrum of the phase at 600 mVpp, 62.01 kHz tone, 2048 points, first offset draw (model at tt, R11):
+Spectrum of the phase at 600 mVpp, 62.01 kHz tone, 2048 points, first offset draw (model at tt, ``make plots`` on commit 0223002):
 
 .. image:: plot_spectrum.png
 
-SNDR against input amplitude, 62.01 kHz tone (model, R11):
+SNDR against input amplitude, 62.01 kHz tone (model, ``make plots`` on commit 0223002):
 
 .. image:: plot_sndr_amplitude.png
 
-SNDR against phase tone frequency, 600 mVpp (model, R11):
+SNDR against phase tone frequency, 600 mVpp (model, ``make plots`` on commit 0223002):
 
 .. image:: plot_sndr_frequency.png
 

@@ -53,11 +53,12 @@ Device sizes for noise and kickback
 
 The published comparator has a worst Monte Carlo offset of 15 mV. Here the four comparators must
 resolve the 19.6 mV smallest in-octant input at 600 mVpp with the systematic errors on top, so the
-pair is 30 um wide and 1 um long in four fingers (30 um2 a device): the offset sigma is 3.43 mV
-over 30 fixed-seed samples (CI run, ``comp_offset``), against 5 mV in the specification. The latch
-loads are ``nfet_01v8_lvt`` W=1 L=4, long so their gm stays well under the pair's, which keeps
-their own mismatch small at the input. Input-referred noise is 0.318, 0.282 and 0.348 mVrms at
-tt, ss_cold and ff_hot (CI run, ``comp_noise``, a .noise estimate).
+pair is 30 um wide and 1 um long in four fingers (30 um2 a device): the offset sigma is 3.05 mV
+over 30 fixed-seed samples of the extracted comparator (3.43 mV on the schematic), against 5 mV in
+the specification. The latch loads are ``nfet_01v8_lvt`` W=1 L=4, long so their gm stays well under
+the pair's, which keeps their own mismatch small at the input. Input-referred noise is 0.252, 0.221
+and 0.277 mVrms at tt, ss_cold and ff_hot on the extracted comparator (``comp_noise``, a .noise
+estimate). Both figures are from the CI run of commit 0223002 named in the README.
 
 Kickback was the reason for the published static comparator, and it stays: the latch nodes are
 isolated from the SR latch by AND gates and precharged by one switch. The larger DAC (0.79 pF a

@@ -864,9 +864,9 @@ was left at 10 ns.
 R17 CPU of the old and the new sign-off, and the bisection's solver check
 -------------------------------------------------------------------------
 
-Both sign-offs ran as ``.ci/run`` on clean clones with an empty HOME on the 8-core build machine in
+The sign-offs ran as ``.ci/run`` on clean clones with an empty HOME on the 8-core build machine in
 the session of 2026-12-23, the old one while three layout helpers and the runs of R16 shared the
-machine, the new one with two helpers' runs beside it. GNU time gave the CPU seconds of each
+machine. GNU time gave the CPU seconds of each
 ``signoff run``, children included.
 
 .. list-table::
@@ -885,8 +885,16 @@ machine, the new one with two helpers' runs beside it. GNU time gave the CPU sec
        khuphase_th 21.7, khuphase 4888.1
      - 882
      - 5323.4
+   * - commit 0223002
+     - khuphase_bias 15.1, khuphase_comp 233.5, khuphase_dac 67.8, khuphase_dac_drive 98.0,
+       khuphase_th 19.1, khuphase 4300.3
+     - 718
+     - 4733.8
 
-The new sign-off takes 91 % of the old one's CPU time, against the aim of 40 %. KLU and the 10 ns
+The run of 3a04205 still carried the fault comp_pair_finger_width (30 comparator samples again) and
+shared the machine with the helpers' runs; the run of 0223002 had the DAC group fault in place of it
+and ran alone on the machine. The new sign-off takes 81 % of the old one's CPU time,
+against the aim of 40 %. KLU and the 10 ns
 print step cut one convert run at tt from 105.7 to 55.8 CPU s on the schematic cells (old deck run
 alone in the same session; new deck in R16), and the extracted cells put a whole-converter run back
 up to about 72 s, because their wiring capacitance couples nets that were apart. The 32 whole-converter runs that the locked rows need (convert at three corners and in

@@ -31,7 +31,7 @@ After PD falls the control waits 24 cycles for the bias lines, then converts con
 
 ## Results
 
-Figures are from the CI run of 2026-12-23 on a clean clone of commit 3a04205 (`.ci/run` with an empty HOME, 882 s in all on the 8-core build machine). It ran `signoff run` whole on every configuration in `signoff/`. The five cell configurations ended SIGNOFF PASS, and `signoff/khuphase.toml` met every row but failed on one planted fault, comp_pair_finger_width, which the drawn comparator's offset sigma no longer catches (4.95 mV against the specification's 5 mV, failure note on the finger-width fault); that fault has since been withdrawn. Every leaf cell is drawn, so every transistor figure comes from the netlists that Magic extracts from the five layouts, with their wiring capacitance, in every run. The control acts through `d_cosim`. Model figures come from the real-number model with parameters from block decks on the same extracted netlists at the corner of the run.
+Figures are from the CI run of 2026-12-23 on a clean clone of commit 0223002 (`.ci/run` with an empty HOME, 718 s in all on the 8-core build machine), which ran `signoff run` whole on every configuration in `signoff/`, and every one ended SIGNOFF PASS. Its figures equal those of the CI run of commit 3a04205, which also carried the planted fault comp_pair_finger_width, since withdrawn because the drawn comparator's offset sigma no longer catches it (4.95 mV against the specification's 5 mV, failure note on the finger-width fault). Every leaf cell is drawn, so every transistor figure comes from the netlists that Magic extracts from the five layouts, with their wiring capacitance, in every run. The control acts through `d_cosim`. Model figures come from the real-number model with parameters from block decks on the same extracted netlists at the corner of the run.
 
 | row | limit | tt | ss_cold | ff_hot | from |
 |---|---|---|---|---|---|
@@ -96,15 +96,15 @@ The planted faults are comparator latch loads with W and L swapped in the schema
 
 | configuration | wall (s) | CPU (s) |
 |---|---|---|
-| khuphase_bias | 5.9 | 20.4 |
-| khuphase_comp | 73.3 | 249.2 |
-| khuphase_dac | 13.2 | 37.2 |
-| khuphase_dac_drive | 35.3 | 106.8 |
-| khuphase_th | 5.8 | 21.7 |
-| khuphase | 717.6 | 4888.1 |
-| all | | 5323.4 |
+| khuphase_bias | 4.1 | 15.1 |
+| khuphase_comp | 68.5 | 233.5 |
+| khuphase_dac | 23.2 | 67.8 |
+| khuphase_dac_drive | 32.2 | 98.0 |
+| khuphase_th | 5.1 | 19.1 |
+| khuphase | 560.5 | 4300.3 |
+| all | | 4733.8 |
 
-The sign-off of commit fd0941a (two configurations) took 5836 CPU s on the same machine in the same session (recorded run R17). The new sign-off takes 91 % of it, past the aim of 40 % (pending list). On a 2-core machine the whole run is expected near 45 minutes, or 90 minutes on a machine twice as slow, inside CI's 2-hour limit.
+The sign-off of commit fd0941a (two configurations) took 5836 CPU s on the same machine in the same session (recorded run R17). The new sign-off takes 81 % of it, past the aim of 40 % (pending list). On a 2-core machine the whole run is expected near 40 minutes, or 80 minutes on a machine twice as slow, inside CI's 2-hour limit.
 
 ## Use
 
