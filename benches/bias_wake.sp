@@ -25,8 +25,8 @@ renable ctrl en 50
 xthi vdd vss ip in track en vbn ihp ihn khuphase_th
 xthq vdd vss qp qn track en vbn qhp qhn khuphase_th
 
-* the comparator has no layout in this configuration, so each of the four stands in as its tail, its only
-* device on vbp, with the channel held at vdd for the most gate charge
+* each of the four comparators stands in as its tail, its only device on vbp, with the channel held
+* at vdd for the most gate charge
 xtaili1 vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xtailq1 vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xtaili2 vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
