@@ -30,11 +30,12 @@ proc write_text {path text} {
     close $handle
 }
 
-# a bench deck with the corner's header and netlist in place of its title line; a seed turns on mismatch
-proc write_deck {folder bench {seed ""}} {
+# a bench deck with the corner's header and netlist in place of its title line; a seed turns on
+# mismatch, and paths in redirect (pairs of path and replacement) are replaced ahead of $ROOT
+proc write_deck {folder bench {seed ""} {redirect {}}} {
     global model_root
     file mkdir $folder
-    set lines [split [string map [list {$ROOT} $model_root] [read_text [file join $model_root benches $bench.sp]]] \n]
+    set lines [split [string map [concat $redirect [list {$ROOT} $model_root]] [read_text [file join $model_root benches $bench.sp]]] \n]
     set text "[lindex $lines 0]\n"
 
     # the first .option seed wins, and the header carries seed 1, so the sample's seed goes ahead of it

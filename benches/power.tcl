@@ -33,12 +33,7 @@ if {[regsub -line {^\.include \$ROOT/netlist/khuphase\.spice$} $fixture ".includ
 }
 write_text [file join $folder khuphase_fixture.inc] $fixture
 
-set deck [split [read_text [file join $model_root benches power.sp]] \n]
-set text "[lindex $deck 0]\n.include \"[need_env SIGNOFF_HEADER]\"\n.include \"[need_env SIGNOFF_NETLIST]\"\n"
-append text [string map [list {$ROOT/benches/khuphase_fixture.inc} [file join $folder khuphase_fixture.inc] {$ROOT} $model_root] \
-    [join [lrange $deck 1 end] \n]]
-write_text [file join $folder run.sp] $text
-write_text [file join $folder .spiceinit] "set num_threads=1\n"
+write_deck $folder power "" [list {$ROOT/benches/khuphase_fixture.inc} [file join $folder khuphase_fixture.inc]]
 run_decks [list $folder]
 
 # the blocks' shares must add up to the total

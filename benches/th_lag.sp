@@ -37,12 +37,13 @@ let tcycle = 1u/12
 let tf4 = sample_time + tcycle/2
 let tend = tf4 + 5n
 set tendvalue = "$&tend"
-let rate = 1e6
 set bad = 0
 
 * held at +300 mV, at -300 mV, and on a 1 V/us ramp through zero at r4
 set levels = ( 0.3 -0.3 0 )
 set slopes = ( 0 0 1e6 )
+let span = $levels[1] - $levels[2]
+let rate = $slopes[3]
 foreach run 1 2 3
   alterparam level = $levels[$run]
   alterparam slope = $slopes[$run]
@@ -64,8 +65,8 @@ end
 if $bad = 0
   let offset_i = ($i_1 + $i_2)/2
   let offset_q = ($q_1 + $q_2)/2
-  let gain_i = ($i_1 - $i_2)/0.6
-  let gain_q = ($q_1 - $q_2)/0.6
+  let gain_i = ($i_1 - $i_2)/span
+  let gain_q = ($q_1 - $q_2)/span
   let lag_i = (offset_i - $i_3)/(gain_i*rate)
   let lag_q = (offset_q - $q_3)/(gain_q*rate)
   let held_offset_i_mv = 1000*offset_i
