@@ -35,20 +35,24 @@ layout: $(LAYOUTS:%=$(BUILD)/layout/%.gds)
 NAMED_NETS_khuphase_comp := xp xn
 NAMED_NETS_khuphase_th := hp hn sap san
 
-# each cell drawn in its own folder; a named net missing after extraction fails the build
-$(BUILD)/layout/%.gds: layout/%.tcl layout/common.tcl
-	rm -rf $(BUILD)/layout/$* && mkdir -p $(BUILD)/layout/$*
+# each cell drawn in its own folder, extracted, and given the drawn stress of its fingers; a named
+# net missing after extraction fails the build
+# The extraction reads the cell's configuration without its extracted key, since that names the
+# netlist written here.
+$(BUILD)/layout/%.gds: layout/%.tcl layout/common.tcl layout/stress.tcl
+	rm -rf $(BUILD)/layout/$* && mkdir -p $(BUILD)/layout/$* $(BUILD)/stress
 	cd $(BUILD)/layout/$* && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $(CURDIR)/layout/$*.tcl > magic.log 2>&1 < /dev/null || { cat magic.log; exit 1; }
 	@test -f $(BUILD)/layout/$*/$*.gds || { cat $(BUILD)/layout/$*/magic.log; echo "magic wrote no $*.gds"; exit 1; }
 	@grep -q '^magic drc errors: ' $(BUILD)/layout/$*/magic.log || { echo "no drc count in $(BUILD)/layout/$*/magic.log"; exit 1; }
 	mv $(BUILD)/layout/$*/$*.gds $@
-	@if [ -n "$(NAMED_NETS_$*)" ]; then \
-	  signoff extract signoff/$*.toml $* > $(BUILD)/layout/$*/extract.log 2>&1 || true; \
-	  test -s $(BUILD)/extracted/$*.spice || { cat $(BUILD)/layout/$*/extract.log; echo "no extracted netlist of $*"; rm -f $@; exit 1; }; \
-	  for net in $(NAMED_NETS_$*); do \
-	    grep -qiE "(^|[ =])$$net( |$$)" $(BUILD)/extracted/$*.spice || { echo "net $$net is not named in $(BUILD)/extracted/$*.spice"; rm -f $@; exit 1; }; \
-	  done; \
-	fi
+	rm -f $(BUILD)/extracted/$*.spice $(BUILD)/stress/$*.spice
+	sed '/^extracted = /d' signoff/$*.toml > $(BUILD)/layout/$*/$*_magic.toml
+	signoff extract $(BUILD)/layout/$*/$*_magic.toml $* > $(BUILD)/layout/$*/extract.log 2>&1 || true
+	@test -s $(BUILD)/extracted/$*.spice || { cat $(BUILD)/layout/$*/extract.log; echo "no extracted netlist of $*"; rm -f $@; exit 1; }
+	@for net in $(NAMED_NETS_$*); do \
+	  grep -qiE "(^|[ =])$$net( |$$)" $(BUILD)/extracted/$*.spice || { echo "net $$net is not named in $(BUILD)/extracted/$*.spice"; rm -f $@; exit 1; }; \
+	done
+	tclsh layout/stress.tcl $(BUILD)/extracted/$*.spice $(BUILD)/layout/$*/$*.stress $(BUILD)/stress/$*.spice || { rm -f $@; exit 1; }
 
 # committed pictures: the drawn DAC, and the model's curves from one model run at every corner
 plots: $(LAYOUTS:%=doc/%_layout.png) model-plots

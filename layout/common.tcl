@@ -35,9 +35,11 @@ proc vline {layer x y1 y2 {w {}}} {
     rect $layer [expr {$x - $w/2.}] [expr {min($y1, $y2)}] [expr {$x + $w/2.}] [expr {max($y1, $y2)}]
 }
 
-proc place {cell x y} {
+proc place {cell x y {orientation {}}} {
+    set parent [edited]
     box values 0 0 0 0
-    getcell $cell child 0 0 parent [um $x] [um $y]
+    getcell $cell {*}$orientation child 0 0 parent [um $x] [um $y]
+    if {[info exists ::mosfingers($cell)]} {lappend ::mosfingers($parent) {*}$::mosfingers($cell)}
 }
 
 proc pin {name layer x1 y1 x2 y2} {
@@ -52,7 +54,40 @@ proc name {net layer x y} {
     label $net c $layer
 }
 
-# Magic's full rules on the top cell, then the GDS
+# sa, sb and sd of every MOS finger, for the stress terms that Magic does not extract
+# The kit draws 0.29 um of diffusion beyond the outer gates and between neighbouring gates. A kit
+# cell of one finger notes its own (sa = sb = 0.29 wherever it is placed), and place carries
+# the fingers of a cell into its parent. Fingers that share a diffusion are noted by the script
+# that places them, with their gates and the strips between them in the kit cell's order.
+proc device {model args} {
+    set cell [magic::gencell_makecell sky130::sky130_fd_pr__$model {*}$args]
+    set nf [expr {[dict exists $args nf] ? [dict get $args nf] : 1}]
+    if {$nf == 1} {
+        set ::mosfingers($cell) [list [list $model [dict get $args w] [dict get $args l] 0.29 0.29 0.29 - - -]]
+    }
+    return $cell
+}
+
+# the cell being drawn (with a cell selected, cellname list self names that one)
+proc edited {} {
+    select clear
+    cellname list self
+}
+
+proc stress {model w l gates strips} {
+    set nf [llength $gates]
+    if {[llength $strips] != $nf + 1} {
+        error "stress: $nf gates need [expr {$nf + 1}] strips, not [llength $strips]"
+    }
+    for {set i 0} {$i < $nf} {incr i} {
+        set sa [expr {0.29 + $i * ($l + 0.29)}]
+        set sb [expr {0.29 + ($nf - 1 - $i) * ($l + 0.29)}]
+        lappend ::mosfingers([edited]) \
+            [list $model $w $l $sa $sb 0.29 [lindex $gates $i] [lindex $strips $i] [lindex $strips $i+1]]
+    }
+}
+
+# Magic's full rules on the top cell, then the GDS and the fingers' stress
 proc finish {cell} {
     select top cell
     units microns
@@ -67,5 +102,8 @@ proc finish {cell} {
     }
     puts "magic drc errors: $errors"
     gds write $cell
+    set out [open $cell.stress w]
+    foreach line $::mosfingers($cell) {puts $out $line}
+    close $out
     quit -noprompt
 }

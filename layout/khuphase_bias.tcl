@@ -3,18 +3,18 @@ source [file join [file dirname [info script]] common.tcl]
 # device cells, nfets with their gate contacts on top and pfets with theirs below, facing the channel
 set nfet {sky130::sky130_fd_pr__nfet_01v8}
 set pfet {sky130::sky130_fd_pr__pfet_01v8}
-set cell(pair) [magic::gencell_makecell $nfet w 1 l 2 nf 4 botc 0 viagb 100]
-set cell(cascode) [magic::gencell_makecell $nfet w 2 l 1 botc 0 viagb 100]
-set cell(diode) [magic::gencell_makecell $nfet w 2 l 2 botc 0 viagb 100]
-set cell(weak) [magic::gencell_makecell $nfet w 0.5 l 8 botc 0 viagb 100]
-set cell(common) [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8_lvt w 5 l 1 nf 4 botc 0 viagb 100]
-set cell(ndecap) [magic::gencell_makecell $nfet w 8 l 8 botc 0 viagb 100]
-set cell(nclamp) [magic::gencell_makecell $nfet w 0.42 l 0.15 botc 0 viagb 100]
-set cell(mirror) [magic::gencell_makecell $pfet w 2 l 2 nf 2 topc 0 viagt 100]
-set cell(half) [magic::gencell_makecell $pfet w 2 l 2 topc 0 viagt 100]
-set cell(pdecap) [magic::gencell_makecell $pfet w 8 l 8 topc 0 viagt 100]
-set cell(pclamp) [magic::gencell_makecell $pfet w 0.42 l 0.15 topc 0 viagt 100]
-set cell(inverter) [magic::gencell_makecell $pfet w 0.84 l 0.15 topc 0 viagt 100]
+set cell(pair) [device nfet_01v8 w 1 l 2 nf 4 botc 0 viagb 100]
+set cell(cascode) [device nfet_01v8 w 2 l 1 botc 0 viagb 100]
+set cell(diode) [device nfet_01v8 w 2 l 2 botc 0 viagb 100]
+set cell(weak) [device nfet_01v8 w 0.5 l 8 botc 0 viagb 100]
+set cell(common) [device nfet_01v8_lvt w 5 l 1 nf 4 botc 0 viagb 100]
+set cell(ndecap) [device nfet_01v8 w 8 l 8 botc 0 viagb 100]
+set cell(nclamp) [device nfet_01v8 w 0.42 l 0.15 botc 0 viagb 100]
+set cell(mirror) [device pfet_01v8 w 2 l 2 nf 2 topc 0 viagt 100]
+set cell(half) [device pfet_01v8 w 2 l 2 topc 0 viagt 100]
+set cell(pdecap) [device pfet_01v8 w 8 l 8 topc 0 viagt 100]
+set cell(pclamp) [device pfet_01v8 w 0.42 l 0.15 topc 0 viagt 100]
+set cell(inverter) [device pfet_01v8 w 0.84 l 0.15 topc 0 viagt 100]
 set cell(vcm) [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 25 l 25]
 
 load khuphase_bias
@@ -74,6 +74,9 @@ set prow {
     MC2 pdecap {VDD VDD} VBP 1.0
 }
 
+# kit cells whose fingers share one diffusion
+array set shared {pair {nfet_01v8 1 2} common {nfet_01v8_lvt 5 1} mirror {pfet_01v8 2 2}}
+
 # a diode-connected device joins its drains to the gate riser on met2 inside its ring
 array set diode_of {MN4 1 MN5 1 MN6 1}
 
@@ -86,6 +89,9 @@ foreach row {n p} {
         set xc [expr {$edge + $ring($kind)}]
         set edge [expr {$xc + $ring($kind) + 0.6}]
         place $cell($kind) $xc $yo
+        if {[info exists shared($kind)]} {
+            stress {*}$shared($kind) [lrepeat [expr {[llength $nets] - 1}] $gate] $nets
+        }
         lassign $ends($kind) bottom top
         set ymid [expr {$yo + ($bottom + $top) / 2.}]
         set ybar [expr {$yo + $bar($kind)}]

@@ -7,7 +7,7 @@ proc kit {model w l top bottom {nf 1}} {
     global kitcell
     set key "$model $w $l $top $bottom $nf"
     if {![info exists kitcell($key)]} {
-        set kitcell($key) [magic::gencell_makecell sky130::sky130_fd_pr__$model w $w l $l nf $nf guard 0 topc $top botc $bottom]
+        set kitcell($key) [device $model w $w l $l nf $nf guard 0 topc $top botc $bottom]
     }
     return $kitcell($key)
 }
@@ -19,13 +19,8 @@ proc kit {model w l top bottom {nf 1}} {
 proc fet {name model w l top bottom x y {flip ""}} {
     global fx dlo dhi strip gate gatehalf
     box values 0 0 0 0
-    if {$flip eq "v"} {
-        getcell [kit $model $w $l $top $bottom] v child 0 0 parent [um $x] [um $y]
-        set s -1
-    } else {
-        getcell [kit $model $w $l $top $bottom] child 0 0 parent [um $x] [um $y]
-        set s 1
-    }
+    place [kit $model $w $l $top $bottom] $x $y $flip
+    set s [expr {$flip eq "v" ? -1 : 1}]
     set w [expr {round($w * 100) / 100.}]
     set pfet [string match p* $model]
     set shift [expr {$pfet ? 0.18 : 0.155}]
@@ -200,8 +195,8 @@ rect nwell -14.2 -7.4 -8.7 7.4
 # fingers stack north to south with their gate pads east. vt takes the middle strip and the two
 # 4.58 um off it, and vs the other four.
 set xtail -10.3
-box values 0 0 0 0
-getcell [kit pfet_01v8 2 2 1 0 6] 90 child 0 0 parent [um $xtail] 0
+place [kit pfet_01v8 2 2 1 0 6] $xtail 0 90
+stress pfet_01v8 2 2 [lrepeat 6 VBP] {vs vt vs vt vs vt vs}
 set xvt [expr {$xtail - 0.7}]
 set xvs [expr {$xtail + 0.35}]
 set xgate [expr {$xtail + 1.14}]
@@ -256,8 +251,7 @@ foreach name {M3 M4} net {xn xp} far {M4 M3} sign {1 -1} {
 }
 
 # precharge switch M7 on the axis, turned so that its drain faces xn and its source xp
-box values 0 0 0 0
-getcell [kit nfet_01v8_lvt 0.84 0.15 1 1] 90 child 0 0 parent [um $xload] 0
+place [kit nfet_01v8_lvt 0.84 0.15 1 1] $xload 0 90
 foreach net {xn xp} sign {1 -1} {
     set x [expr {$xload - $sign * 0.2}]
     set y [expr {$sign * 0.22}]

@@ -17,12 +17,12 @@ set sides {P N}
 # device cells
 set unit [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 4.3 l 4.3]
 foreach g $groups wn {0.45 0.45 0.42 0.42 1.5} wp {1.05 1.05 0.70 0.70 3.5} {
-    set nfet($g) [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8_lvt w $wn l 0.15 topc 0]
-    set pfet($g) [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8_lvt w $wp l 0.35 topc 0]
+    set nfet($g) [device nfet_01v8_lvt w $wn l 0.15 topc 0]
+    set pfet($g) [device pfet_01v8_lvt w $wp l 0.35 topc 0]
     set width_n($g) $wn
     set width_p($g) $wp
 }
-set reset [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 0.42 l 0.15 topc 1 botc 0]
+set reset [device nfet_01v8 w 0.42 l 0.15 topc 1 botc 0]
 
 load khuphase_dac
 

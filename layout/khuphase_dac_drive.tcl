@@ -2,10 +2,10 @@ source [file join [file dirname [info script]] common.tcl]
 
 # device cells; nfet gate contacts on top and pfet ones below, so that a column's gates meet
 foreach {w l} {0.42 0.15 0.84 0.15 1.26 0.15 0.42 1} {
-    set fet(n$w/$l) [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w $w l $l guard 0 topc 1 botc 0]
+    set fet(n$w/$l) [device nfet_01v8 w $w l $l guard 0 topc 1 botc 0]
 }
 foreach {w l} {0.84 0.25 1.26 0.25 1.68 0.25 0.42 1} {
-    set fet(p$w/$l) [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w $w l $l guard 0 topc 0 botc 1]
+    set fet(p$w/$l) [device pfet_01v8 w $w l $l guard 0 topc 0 botc 1]
 }
 
 # row section (um): VSS rail on y = 0, nfet diffusions end at ynt, pfet ones start at ypb

@@ -7,16 +7,16 @@ proc place_mirrored {cell x y} {
 }
 
 # device cells
-set follower [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8_lvt w 10 l 0.5 nf 8 botc 0 viagb 100]
-set switch [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8_lvt w 10 l 0.35 topc 0 viagl 100 viagr 100]
+set follower [device nfet_01v8_lvt w 10 l 0.5 nf 8 botc 0 viagb 100]
+set switch [device pfet_01v8_lvt w 10 l 0.35 topc 0 viagl 100 viagr 100]
 set hold [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 20 l 20]
-set sink_switch [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 1 l 0.15 botc 0 viagb 100]
-set sink [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 4 l 2 botc 0 viagb 100]
-set boost_sink [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 6 l 2 nf 2 botc 0 viagb 100]
-set logic(p1) [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 1 l 0.15 botc 0 viagb 100]
-set logic(p84) [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 0.84 l 0.15 botc 0 viagb 100]
-set logic(n42) [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 0.42 l 0.15 topc 0 viagt 100]
-set logic(n84) [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 0.84 l 0.15 topc 0 viagt 100]
+set sink_switch [device nfet_01v8 w 1 l 0.15 botc 0 viagb 100]
+set sink [device nfet_01v8 w 4 l 2 botc 0 viagb 100]
+set boost_sink [device nfet_01v8 w 6 l 2 nf 2 botc 0 viagb 100]
+set logic(p1) [device pfet_01v8 w 1 l 0.15 botc 0 viagb 100]
+set logic(p84) [device pfet_01v8 w 0.84 l 0.15 botc 0 viagb 100]
+set logic(n42) [device nfet_01v8 w 0.42 l 0.15 topc 0 viagt 100]
+set logic(n84) [device nfet_01v8 w 0.84 l 0.15 topc 0 viagt 100]
 
 load khuphase_th
 
@@ -125,6 +125,7 @@ foreach side {P N} s {-1 1} {
     place $sink_switch $x2 $ysink
     place $sink_switch $x3 $ysink
     place $boost_sink $x4 $ysink
+    stress nfet_01v8 6 2 {VBN VBN} [list VSS sb[string tolower $side] VSS]
 
     # straps: sap, output, sbp
     hline m1 [expr {$x1 + $s * 1.145}] [expr {$x2 - $s * 0.22}] $ystrap 0.23
@@ -168,6 +169,7 @@ hline m2 $west 18.19 $yvbn
 # followers: eight 10 um fingers as ABBAABBA, A driving OUTP from hp and B driving OUTN from hn
 # Stripes run 0.79 apart from x = -3.16, and their nets repeat OUTP VDD OUTN VDD from the west end.
 place $follower 0 $yfollow
+stress nfet_01v8_lvt 10 0.5 {hp hn hn hp hp hn hn hp} {OUTP VDD OUTN VDD OUTP VDD OUTN VDD OUTP}
 set ydiff [expr {$yfollow - 0.155}]
 set ybar(OUTP) [expr {$ydiff + 3.0}]
 set ybar(VDD) $ydiff
