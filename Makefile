@@ -9,7 +9,7 @@ XSCHEM := mkdir -p $$HOME/.xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 
 COSIM := $(BUILD)/cosim/khuphase_ctrl_cosim.so
 
-.PHONY: all netlist cosim layout plots model-plots test sim crossings model-params flow clean
+.PHONY: all netlist cosim layout plots model-plots test sim crossings flow clean
 
 all: netlist cosim layout
 
@@ -104,12 +104,6 @@ crossings: netlist cosim
 # routed control logic and its timing, violation and power figures
 flow:
 	tclsh flow/run.tcl
-
-# the model's parameters at typical, from the model bench's own block decks, for the logic bench
-model-params: all
-	signoff sim signoff/khuphase.toml model --corner tt
-	{ echo "# written by make model-params from the block decks of signoff sim signoff/khuphase.toml model --corner tt"; \
-	  cat $(BUILD)/signoff/khuphase.sim.model/spec/model/tt/blocks/params.txt; } > model/khuphase_tt.params
 
 clean:
 	rm -rf $(BUILD)

@@ -5,8 +5,9 @@
 source [file join [file dirname [file normalize [info script]]] model_blocks.tcl]
 
 set amplitude_vpp 0.6
-set window_deg 4.0
-set steps 8
+# the limit is 2 deg, so the bisection stops within 1/16 deg of each threshold
+set window_deg 2.0
+set steps 5
 set ratios {0.2 0.4 0.7}
 
 # cross codes {E,D,C,B,A} of the positive ratios
@@ -155,7 +156,7 @@ foreach ratio $ratios {
 }
 
 set model_folder [file join [need_env SIGNOFF_DIR] model]
-set params [model_parameters $model_folder 1]
+set params [model_parameters $model_folder 0 0]
 set binary [compile_model $model_folder khuphase_threshold_tb]
 foreach ratio $ratios {
     set model($ratio) [format %.4f [bisect [list decide_model $binary $params] $ratio]]
@@ -180,6 +181,6 @@ foreach ratio $ratios {
     set error_deg [expr {max($error_deg, abs($model($ratio) - $found($ratio)))}]
 }
 
-# both bisections end within 8/256 deg of their thresholds
+# both bisections end within 1/16 deg of their thresholds
 puts "threshold_err_deg = [format %.4f $error_deg]"
 puts "bisection_seconds = [format %.1f [expr {([clock milliseconds] - $started) / 1000.0}]]"

@@ -64,13 +64,14 @@ ac lin 1 300meg 300meg
 let cap = imag(2/(v(xdut.xp) - v(xdut.xn)))/(2*pi*300e6)
 set capvalue = "$&cap"
 
-* output noise of the latch nodes
+* noise of the latch nodes referred to the input at each frequency, so the gain's roll-off
+* below gm/(4C) is counted
 alter iinjp acmag=0
 alter iinjn acmag=0
 alter vsrcp acmag=0.5
 noise v(xdut.xp, xdut.xn) vsrcp dec 50 1k 100g
 setplot previous
-wrdata noise.txt onoise_spectrum
+wrdata noise.txt inoise_spectrum
 
 let gain_lf = $gainvalue
 let pair_gm_s = $gainvalue*$ylowvalue

@@ -175,11 +175,12 @@ if bad_k eq 0
   let shift_07 = abs(atan(k_p07) - atan(0.7)) * degree
   let shift_04 = abs(atan(k_p04) - atan(0.4)) * degree
   let shift_02 = abs(atan(k_p02) - atan(0.2)) * degree
-  let threshold_shift_deg = max(shift_07, max(shift_04, shift_02))
+  let threshold_shift_pos_deg = max(shift_07, max(shift_04, shift_02))
   let shift_m07 = abs(atan(-k_m07) - atan(0.7)) * degree
   let shift_m04 = abs(atan(-k_m04) - atan(0.4)) * degree
   let shift_m02 = abs(atan(-k_m02) - atan(0.2)) * degree
   let threshold_shift_neg_deg = max(shift_m07, max(shift_m04, shift_m02))
+  let threshold_shift_deg = max(threshold_shift_pos_deg, threshold_shift_neg_deg)
   echo "alpha = $&alpha"
   echo "k_p10 = $&k_p10"
   echo "k_m10 = $&k_m10"
@@ -192,6 +193,7 @@ if bad_k eq 0
   echo "top_offset_mv = $&top_offset_mv"
   echo "top_offset_spread_mv = $&top_offset_spread_mv"
   echo "threshold_shift_deg = $&threshold_shift_deg"
+  echo "threshold_shift_pos_deg = $&threshold_shift_pos_deg"
   echo "threshold_shift_neg_deg = $&threshold_shift_neg_deg"
 else
   echo "error: top-plate or reference level not measured, no alpha, k or threshold shift"

@@ -9,8 +9,19 @@ if {[info exists env(SIGNOFF_DIR)] && $env(SIGNOFF_DIR) ne ""} {
 }
 file mkdir $folder
 
-# one fixed comparator draw with noise on
-set params [file join $root model khuphase_tt.params]
+# the design's own ratios and gains, comparator offsets drawn at the specification's 5 mV sigma and
+# noise at its 1.0 mVrms, so the bench needs no block run; one fixed draw with noise on
+set design {
+    gain_s_150 0.9 gain_s_300 0.9 gain_s_450 0.9 gain_r_150 0.9 gain_r_300 0.9 gain_r_450 0.9
+    cross_s 0 cross_r 0 held_offset_i_v 0 held_offset_q_v 0
+    alpha 0.85 top_offset_v 0
+    k_p10 1 k_m10 -1 k_p07 0.7 k_m07 -0.7 k_p04 0.4 k_m04 -0.4 k_p02 0.2 k_m02 -0.2
+    offset_v 0 offset_sigma_v 0.005 noise_vrms 0.001
+}
+set params [file join $folder params.txt]
+set handle [open $params w]
+foreach {name value} $design {puts $handle "$name $value"}
+close $handle
 set draw 1
 set noise_seed 11
 

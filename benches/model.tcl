@@ -1,5 +1,7 @@
 #!/usr/bin/env tclsh
 # real-number model at this corner: parameters from the block decks, then long code records
+# With --nominal it runs the nominal block decks alone and the specified tone on draw 0 (the
+# systematic offsets, the nominal held path and noise), a short run for a circuit fault's rerun.
 
 source [file join [file dirname [file normalize [info script]]] model_blocks.tcl]
 source [file join $model_root meas sndr.tcl]
@@ -20,14 +22,30 @@ set draws {1 2 3 4 5 6 7 8 9 10}
 set ramp_points 8192
 set ramp_turns 2
 
+set nominal [expr {[lindex $argv 0] eq "--nominal"}]
+if {$nominal} {
+    set amplitudes [list $reference_amplitude]
+    set span_amplitudes {}
+    set erbw_cycles [list $tone_cycles]
+    set draws {0}
+}
+
 proc sndr_of {path cycles} {
     if {[catch {sndr::measure_file $path 0 $cycles} result]} {fail "sndr: $result"}
     return [dict get $result sndr_db]
 }
 
+proc print_parameters {path} {
+    foreach line [split [string trim [read_text $path]] \n] {
+        lassign $line name value
+        puts "param_$name = $value"
+    }
+}
+
 set folder [need_env SIGNOFF_DIR]
-set params [model_parameters [file join $folder blocks]]
+set params [model_parameters [file join $folder blocks] [expr {!$nominal}]]
 set held [file join $folder blocks held.txt]
+set held_option [expr {$nominal ? "" : "+held=$held"}]
 set binary [compile_model $folder khuphase_model_tb]
 
 # one plan a draw, run in parallel batches
@@ -43,7 +61,7 @@ foreach draw $draws {
         if {$cycles == $tone_cycles} continue
         lappend plan "tone $draw $reference_amplitude $cycles $points [file join $records d${draw}_c${cycles}.txt]"
     }
-    if {$draw == [lindex $draws 0]} {
+    if {!$nominal && $draw == [lindex $draws 0]} {
         lappend plan "ramp 0 $reference_amplitude $ramp_turns $ramp_points [file join $records ramp.txt]"
     }
     set path [file join $folder plan_$draw.txt]
@@ -53,7 +71,7 @@ foreach draw $draws {
 set jobs {}
 foreach {draw path} $plans {
     set noise_seed [expr {100 + $draw}]
-    lappend jobs $folder "exec vvp -n $binary +params=$params +held=$held +plan=$path +draw=$draw +noise_seed=$noise_seed > model_$draw.log 2>&1"
+    lappend jobs $folder "exec vvp -n $binary +params=$params $held_option +plan=$path +draw=$draw +noise_seed=$noise_seed > model_$draw.log 2>&1"
 }
 run_commands $jobs
 foreach draw $draws {
@@ -75,6 +93,12 @@ foreach draw $draws {
             set tone($draw,$cycles) [sndr_of [file join $records d${draw}_c${cycles}.txt] $cycles]
         }
     }
+}
+
+if {$nominal} {
+    puts "sndr_db = [format %.3f $sndr(0,$reference_amplitude)]"
+    print_parameters $params
+    exit 0
 }
 
 # worst draw of each figure
@@ -123,11 +147,7 @@ foreach cycles $erbw_cycles {
     puts "sndr_[expr {round($cycles * 1000.0 / $points)}]khz_db = [format %.3f $worst]"
 }
 
-# parameters used
-foreach line [split [string trim [read_text $params]] \n] {
-    lassign $line name value
-    puts "param_$name = $value"
-}
+print_parameters $params
 
 # held path of the draws: largest offset, gain departure and I-to-Q lag difference
 set offset_max 0.0

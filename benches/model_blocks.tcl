@@ -92,18 +92,18 @@ proc figure {values name path} {
     return [dict get $values $name]
 }
 
-# writes params.txt in folder and returns its path; nominal leaves out the mismatch samples
-# and the noise run, whose parameters are then zero, and the held path's samples (held.txt)
-proc model_parameters {folder {nominal 0}} {
+# writes params.txt in folder and returns its path; without samples the comparator's sigma
+# and the held path's samples (held.txt) are left out, and without noise the noise run
+proc model_parameters {folder {samples 1} {noise 1}} {
     global model_root offset_seeds
     file mkdir $folder
-    set runs [list dac_ratio th_held comp_trip]
-    if {!$nominal} {lappend runs comp_noise th_lag}
+    set runs [list dac_ratio th_held comp_trip th_lag]
+    if {$noise} {lappend runs comp_noise}
     foreach bench $runs {
         write_deck [file join $folder $bench] $bench
     }
     set folders [lmap bench $runs {file join $folder $bench}]
-    if {!$nominal} {
+    if {$samples} {
         foreach seed $offset_seeds {
             foreach bench {comp_offset th_lag} {
                 set sample [file join $folder ${bench}_seed$seed]
@@ -114,18 +114,26 @@ proc model_parameters {folder {nominal 0}} {
     }
     run_decks $folders
 
-    # held path
+    # held path: each channel's offset apart from its gain, so that an offset common to I and Q
+    # moves the thresholds as it does on transistors
+    set log [file join $folder th_lag run.log]
+    set nominal_lag [figures_of $log]
+    foreach channel {i q} {
+        set gain_nominal($channel) [figure $nominal_lag held_gain_$channel $log]
+        set offset_nominal($channel) [figure $nominal_lag held_offset_${channel}_mv $log]
+    }
     set log [file join $folder th_held run.log]
     set held [figures_of $log]
     set lines {}
-    foreach level {300 600 900} input {150 300 450} {
-        lappend lines "gain_s_$input [expr {[figure $held held_f4_${level}_mv $log] / $input}]"
+    foreach edge {s r} at {f4 f5} {
+        foreach level {300 600 900} input {150 300 450} {
+            lappend lines "gain_${edge}_$input [expr {([figure $held held_${at}_${level}_mv $log] - $offset_nominal(i)) / $input}]"
+        }
     }
-    foreach level {300 600 900} input {150 300 450} {
-        lappend lines "gain_r_$input [expr {[figure $held held_f5_${level}_mv $log] / $input}]"
-    }
-    lappend lines "cross_s [expr {[figure $held zero_f4_900_mv $log] / 450.0}]"
-    lappend lines "cross_r [expr {[figure $held zero_f5_900_mv $log] / 450.0}]"
+    lappend lines "cross_s [expr {([figure $held zero_f4_900_mv $log] - $offset_nominal(q)) / 450.0}]"
+    lappend lines "cross_r [expr {([figure $held zero_f5_900_mv $log] - $offset_nominal(q)) / 450.0}]"
+    lappend lines "held_offset_i_v [expr {$offset_nominal(i) / 1000.0}]"
+    lappend lines "held_offset_q_v [expr {$offset_nominal(q) / 1000.0}]"
 
     # dac
     set log [file join $folder dac_ratio run.log]
@@ -138,8 +146,8 @@ proc model_parameters {folder {nominal 0}} {
     # comparator: systematic offset from the bisected trip points, sigma from the ramp samples
     set log [file join $folder comp_trip run.log]
     lappend lines "offset_v [expr {[figure [figures_of $log] offset_mv $log] / 1000.0}]"
-    if {$nominal} {
-        lappend lines "offset_sigma_v 0" "noise_vrms 0"
+    if {!$samples} {
+        lappend lines "offset_sigma_v 0"
     } else {
         set offsets {}
         foreach seed $offset_seeds {
@@ -150,8 +158,12 @@ proc model_parameters {folder {nominal 0}} {
         set mean [expr {[tcl::mathop::+ {*}$offsets] / $count}]
         set sum 0.0
         foreach value $offsets {set sum [expr {$sum + ($value - $mean) ** 2}]}
+        if {$sum == 0} {fail "the comparator's $count mismatch samples all read [lindex $offsets 0] mV"}
         lappend lines "offset_sigma_v [expr {sqrt($sum / ($count - 1)) / 1000.0}]"
-
+    }
+    if {!$noise} {
+        lappend lines "noise_vrms 0"
+    } else {
         set noise_folder [file join $folder comp_noise]
         if {[catch {exec tclsh [file join $model_root meas comp_noise.tcl] \
                 [file join $noise_folder noise.txt] [file join $noise_folder run.log] 2>@1} output]} {
@@ -163,13 +175,7 @@ proc model_parameters {folder {nominal 0}} {
     }
 
     # held path of each draw against the nominal one: offset (V), gain ratio, lag (ns)
-    if {!$nominal} {
-        set log [file join $folder th_lag run.log]
-        set nominal_lag [figures_of $log]
-        foreach channel {i q} {
-            set gain_nominal($channel) [figure $nominal_lag held_gain_$channel $log]
-            set offset_nominal($channel) [figure $nominal_lag held_offset_${channel}_mv $log]
-        }
+    if {$samples} {
         set held {}
         foreach seed $offset_seeds {
             set log [file join $folder th_lag_seed$seed run.log]
@@ -185,6 +191,9 @@ proc model_parameters {folder {nominal 0}} {
                 lappend line [figure $sample lag_${channel}_ns $log]
             }
             lappend held $line
+        }
+        if {[llength [lsort -unique [lmap line $held {lrange $line 1 end}]]] == 1} {
+            fail "the held path's [llength $held] mismatch samples all read alike"
         }
         write_text [file join $folder held.txt] "[join $held \n]\n"
     }

@@ -50,8 +50,13 @@ if {abs($sum - $total) > 0.01 * $total} {fail "the blocks' shares add up to $sum
 puts "power_uw = [format %.3f $total]"
 puts "bias_pin_uw = [format %.4f [figure $figures bias_pin_uw $log]]"
 
-if {[catch {exec tclsh [file join $model_root meas codes_right.tcl] --expect {3 12 21 30 7 16 25 2} \
+# the power of a converter that reads wrong codes is no figure
+set expected {3 12 21 30 7 16 25 2}
+if {[catch {exec tclsh [file join $model_root meas codes_right.tcl] --expect $expected \
         [file join $folder record.txt] 2>@1} output]} {
     fail "codes_right failed: $output"
 }
 puts $output
+if {![regexp -line {^codes_right = (\d+)$} $output -> right] || $right != [llength $expected]} {
+    fail "the power run read [expr {[info exists right] ? $right : "no"}] codes right of [llength $expected]"
+}

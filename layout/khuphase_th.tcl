@@ -7,7 +7,7 @@ proc place_mirrored {cell x y} {
 }
 
 # device cells
-set follower [device nfet_01v8_lvt w 10 l 0.5 nf 8 botc 0 viagb 100]
+set follower [device nfet_01v8_lvt w 10 l 0.5 nf 4 botc 0 viagb 80]
 set switch [device pfet_01v8_lvt w 10 l 0.35 topc 0 viagl 100 viagr 100]
 set hold [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 20 l 20]
 set sink_switch [device nfet_01v8 w 1 l 0.15 botc 0 viagb 100]
@@ -166,21 +166,31 @@ foreach side {P N} s {-1 1} {
 }
 hline m2 $west 18.19 $yvbn
 
-# followers: eight 10 um fingers as ABBAABBA, A driving OUTP from hp and B driving OUTN from hn
-# Stripes run 0.79 apart from x = -3.16, and their nets repeat OUTP VDD OUTN VDD from the west end.
-place $follower 0 $yfollow
-stress nfet_01v8_lvt 10 0.5 {hp hn hn hp hp hn hn hp} {OUTP VDD OUTN VDD OUTP VDD OUTN VDD OUTP}
+# followers: two diffusions of four 10 um fingers, ABBA west of BAAB, A driving OUTP from hp and
+# B driving OUTN from hn
+# Each side then owns two end and two inner fingers, so the drawn sa and sb match. The two cells
+# share the guard-ring bar on the axis, which must overlap exactly (Magic rejects partly overlapping
+# contacts between subcells), and their bottom-bar vias stop short of it to keep the mcon spacing.
+set xhalf 2.15
 set ydiff [expr {$yfollow - 0.155}]
+place $follower [expr {-$xhalf}] $yfollow
+stress nfet_01v8_lvt 10 0.5 {hp hn hn hp} {OUTP VDD OUTN VDD OUTP}
+place $follower $xhalf $yfollow
+stress nfet_01v8_lvt 10 0.5 {hn hp hp hn} {OUTN VDD OUTP VDD OUTN}
+
+# sources and drains: one m2 bar a net, stripes 0.79 apart
 set ybar(OUTP) [expr {$ydiff + 3.0}]
 set ybar(VDD) $ydiff
 set ybar(OUTN) [expr {$ydiff - 3.0}]
-for {set k 0} {$k <= 8} {incr k} {
-    set net [lindex {OUTP VDD OUTN VDD} [expr {$k % 4}]]
-    stack [expr {-3.16 + 0.79 * $k}] $ybar($net) 1 2
+foreach xc [list [expr {-$xhalf}] $xhalf] nets {{OUTP VDD OUTN VDD OUTP} {OUTN VDD OUTP VDD OUTN}} {
+    for {set k 0} {$k <= 4} {incr k} {
+        set net [lindex $nets $k]
+        stack [expr {$xc + 0.79 * ($k - 2)}] $ybar($net) 1 2
+    }
 }
-hline m2 $xout(P) 3.16 $ybar(OUTP)
-hline m2 -1.58 $xout(N) $ybar(OUTN)
-hline m2 -2.37 2.37 $ybar(VDD)
+hline m2 $xout(P) $xhalf $ybar(OUTP)
+hline m2 [expr {-$xhalf}] $xout(N) $ybar(OUTN)
+hline m2 [expr {-$xhalf - 0.79}] [expr {$xhalf + 0.79}] $ybar(VDD)
 foreach side {P N} net {OUTP OUTN} {
     stack $xout($side) $ybar($net) 2 3
     vline m3 $xout($side) $ystrap $ybar($net)
@@ -188,21 +198,24 @@ foreach side {P N} net {OUTP OUTN} {
 stack 0 $ybar(VDD) 2 3
 vline m3 0 $yvdd $ybar(VDD)
 set yring [expr {$yfollow - 5.63}]
-foreach x {-2.5 2.5} {stack $x $yring 1 4}
-hline m4 -2.5 2.5 $yring
+foreach x [list [expr {-$xhalf}] $xhalf] {stack $x $yring 1 4}
+hline m4 [expr {-$xhalf}] $xhalf $yring
 
 # gates: A fingers to the hp bar, B fingers to the hn bar above it
 set yhp [expr {$yfollow + 6.6}]
 set yhn [expr {$yfollow + 7.4}]
-for {set i 0} {$i < 8} {incr i} {
-    set x [expr {-2.765 + 0.79 * $i}]
-    set ytop [expr {$i in {0 3 4 7} ? $yhp : $yhn}]
-    vline m1 $x [expr {$yfollow + 5.0}] $ytop
-    stack $x $ytop 1 2
+foreach xc [list [expr {-$xhalf}] $xhalf] gates {{hp hn hn hp} {hn hp hp hn}} {
+    for {set i 0} {$i < 4} {incr i} {
+        set x [expr {$xc + 0.79 * ($i - 1.5)}]
+        set ytop [expr {[lindex $gates $i] eq "hp" ? $yhp : $yhn}]
+        vline m1 $x [expr {$yfollow + 5.0}] $ytop
+        stack $x $ytop 1 2
+    }
 }
 set yhold [expr {$ycap - 11.7}]
-hline m2 -4.3 2.765 $yhp
-hline m2 -1.975 4.3 $yhn
+set xgate [expr {$xhalf + 0.395}]
+hline m2 -4.3 $xgate $yhp
+hline m2 [expr {-$xgate}] 4.3 $yhn
 vline m2 -4.3 $yhp $yhold
 vline m2 4.3 $yhn $yhold
 name hp m2 -3.5 $yhp

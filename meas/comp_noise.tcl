@@ -94,7 +94,6 @@ lassign [read_spectrum $spectrum_path] frequencies densities
 set log [read_file $log_path]
 set gm [log_figure $log pair_gm_s $log_path]
 set capacitance [log_figure $log latch_cap_f $log_path]
-set gain [log_figure $log gain_lf $log_path]
 
 set bandwidth [expr {$gm / (4.0 * $capacitance)}]
 if {$bandwidth <= [lindex $frequencies 0]} {
@@ -104,6 +103,7 @@ if {$bandwidth > [lindex $frequencies end]} {
     fail "spectrum ends at [lindex $frequencies end] Hz, short of the noise bandwidth $bandwidth Hz"
 }
 
-set output_rms [expr {sqrt([integrate $frequencies $densities $bandwidth])}]
+# the spectrum is referred to the input already
+set input_rms [expr {sqrt([integrate $frequencies $densities $bandwidth])}]
 puts [format "noise_bandwidth_hz = %.4e" $bandwidth]
-puts [format "noise_mvrms = %.4f" [expr {1e3 * $output_rms / $gain}]]
+puts [format "noise_mvrms = %.4f" [expr {1e3 * $input_rms}]]

@@ -14,9 +14,10 @@ module khuphase_analog (
     output logic [3:0] cmp
 );
 
-  // held path: I_h = g(|I|) I + c Q, at the DAC's sampling edge (s) and at the strobes (r)
+  // held path: I_h = g(|I|) I + c Q + o_I, at the DAC's sampling edge (s) and at the strobes (r)
   real gain_s[3], gain_r[3];
   real cross_s, cross_r;
+  real held_offset_nominal[2];
 
   // DAC: v_top = alpha (k R - S) + v_top0, k from the cross code
   real alpha, top_offset;
@@ -42,7 +43,7 @@ module khuphase_analog (
 
   // held gains are measured at these differential input levels (V)
   real amplitude_points[3] = '{0.15, 0.30, 0.45};
-  localparam int  PARAMETER_COUNT = 21;
+  localparam int  PARAMETER_COUNT = 23;
 
   // if-else, since Icarus compares strings in a case statement wrongly; returns the index set
   function automatic int set_parameter(input string name, input real value);
@@ -67,6 +68,8 @@ module khuphase_analog (
     else if (name == "offset_v") begin offset = value; return 18; end
     else if (name == "offset_sigma_v") begin offset_sigma = value; return 19; end
     else if (name == "noise_vrms") begin noise_rms = value; return 20; end
+    else if (name == "held_offset_i_v") begin held_offset_nominal[0] = value; return 21; end
+    else if (name == "held_offset_q_v") begin held_offset_nominal[1] = value; return 22; end
     return -1;
   endfunction
 
@@ -150,11 +153,11 @@ module khuphase_analog (
   endfunction
 
   function automatic real held_at_sample(input int channel, input real own, input real other);
-    return held_gain[channel] * gain_at(1'b0, own < 0.0 ? -own : own) * own + cross_s * other + held_offset[channel];
+    return held_gain[channel] * gain_at(1'b0, own < 0.0 ? -own : own) * own + cross_s * other + held_offset_nominal[channel] + held_offset[channel];
   endfunction
 
   function automatic real held_at_strobe(input int channel, input real own, input real other);
-    return held_gain[channel] * gain_at(1'b1, own < 0.0 ? -own : own) * own + cross_r * other + held_offset[channel];
+    return held_gain[channel] * gain_at(1'b1, own < 0.0 ? -own : own) * own + cross_r * other + held_offset_nominal[channel] + held_offset[channel];
   endfunction
 
   function automatic bit measured(input logic [4:0] code);

@@ -6,7 +6,7 @@ module khuphase_logic_tb;
   localparam real PERIOD = 1000.0 / 12.0;
   localparam real DEGREE = PI / 180.0;
 
-  localparam int CONVERSIONS = 1600;
+  localparam int CONVERSIONS = 2600;
   localparam int WATCHDOG_CYCLES = 60000;
   localparam int LISTED = 20;
 

@@ -24,16 +24,16 @@ proc near {value expected tolerance} {
     expr {[string is double -strict $value] && abs($value - $expected) <= $tolerance * $expected}
 }
 
-# 1e-7 V/rtHz over gm/(4C) = 100 MHz is 1 mV at the output, halved by a gain of 2
-test white-density {known white density gives 0.5 mV} -body {
+# 1e-7 V/rtHz at the input over gm/(4C) = 100 MHz is 1 mV
+test white-density {known white density gives 1 mV} -body {
     lassign [measure comp_noise_white.txt comp_noise_white_log.txt] status output
-    list $status [near [figure $output] 0.5 0.002]
+    list $status [near [figure $output] 1.0 0.002]
 } -result {0 1}
 
-# band 25 MHz and gain 0.5: 0.5 mV at the output, 1 mV at the input
-test narrow-band {bandwidth from gm and C, divided by a gain below one} -body {
+# gm and C a quarter band apart: 25 MHz gives 0.5 mV
+test narrow-band {bandwidth from gm and C} -body {
     lassign [measure comp_noise_white.txt comp_noise_narrow_log.txt] status output
-    list $status [near [figure $output] 1.0 0.002]
+    list $status [near [figure $output] 0.5 0.002]
 } -result {0 1}
 
 test band-edge {bandwidth is printed} -body {
@@ -45,7 +45,7 @@ test band-edge {bandwidth is printed} -body {
 # power density rising linearly to 4e-14 V2/Hz at 10 MHz, flat above
 test rising-density {trapezoids of the power density} -body {
     lassign [measure comp_noise_ramp.txt comp_noise_white_log.txt] status output
-    list $status [near [figure $output] 0.97468 0.002]
+    list $status [near [figure $output] 1.94936 0.002]
 } -result {0 1}
 
 test missing-spectrum {a missing spectrum fails} -body {
@@ -76,7 +76,7 @@ test nan-density {a density that is not a number fails} -body {
 # the spectrum ends at 50 MHz: past a 25 MHz band, short of a 100 MHz one
 test short-spectrum-narrow-band {a spectrum ending past the noise bandwidth is read} -body {
     lassign [measure comp_noise_short.txt comp_noise_narrow_log.txt] status output
-    list $status [near [figure $output] 1.0 0.002]
+    list $status [near [figure $output] 0.5 0.002]
 } -result {0 1}
 
 test truncated-spectrum {a spectrum that stops short of the band fails} -body {

@@ -78,7 +78,7 @@ The drawn cells, each from one Magic script in `layout/` with a picture in `doc/
 |---|---|---|---|---|
 | khuphase_dac | 76.2 x 77.7 | 5920.7 | 569.1 | groups in common centroid in a dummy ring, TOPP and TOPN units interleaved |
 | khuphase_comp | 46.1 x 26.2 | 1209.0 | 151.5 | pair as ABBA over BAAB with dummies, loads and latch nodes mirrored about the pair's axis |
-| khuphase_th | 59.0 x 58.6 | 3457.4 | 218.7 | halves mirrored, followers interleaved ABBAABBA, hold capacitors side by side |
+| khuphase_th | 59.0 x 58.6 | 3457.4 | 218.7 | halves mirrored, followers as ABBA beside BAAB in two diffusions, hold capacitors side by side |
 | khuphase_bias | 85.9 x 26.0 | 2234.2 | 174.5 | mirror reference and outputs interdigitated in 2 um fingers, cascode beside its mirror |
 | khuphase_dac_drive | 170.7 x 6.6 | 1117.8 | 324.9 | a standard-cell-like row of five identical steering slices |
 
