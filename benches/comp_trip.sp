@@ -1,7 +1,7 @@
 * comp_trip: comparator trip point by DC bisection of the differential input, from both sides
 
 .param cm=0.45 vprior=-30m vtrial=0
-.param tcycle=83.333n tfirst=300n tgap={4*tcycle} tstep={tfirst+tcycle/2+10n}
+.param tcycle=83.333n tfirst=300n tgap={2*tcycle} tstep={tfirst+tcycle/2+10n}
 
 vsup vdd 0 {vdd}
 vgnd vss 0 0
@@ -24,7 +24,8 @@ xplaten inn vss sky130_fd_pr__cap_mim_m3_1 W=17 L=17 MF=1 m=1
 cwirep inp vss 10f
 cwiren inn vss 10f
 
-* two strobes four cycles apart, so that the input settles far below the resolution
+* two strobes two cycles apart: the input settles through 10 kOhm and 0.6 pF in 27 time
+* constants, far below the resolution
 * strobe and enable through 50 Ohm, 1 ns edges
 vstrobe strobedrv 0 pulse(0 {vdd} {tfirst} 1n 1n {tcycle/2-1n} {tgap})
 venable endrv 0 pulse(0 {vdd} 100n 1n 1n 10u 20u)
@@ -48,7 +49,7 @@ let period = 83.333e-9
 * out is read once the strobe has fallen and the SR latch holds the decision, because a
 * decision that ends near the strobe's fall would be caught halfway at an earlier read
 let tfirstread = 300e-9 + period/2 + 6e-9
-let tdecide = 300e-9 + 4*period
+let tdecide = 300e-9 + 2*period
 let tlastread = tdecide + period/2 + 6e-9
 let tend = tlastread + 1e-9
 set tfirstvalue = "$&tfirstread"

@@ -6,7 +6,7 @@ khuphase convert: phasor rotating nine bins a conversion, 600 mVpp
 .param vid=0.6 fin=281.25k ts0=2458.33n phi0=39.375
 .include $ROOT/benches/rotating.inc
 
-.options klu
+.options klu reltol=2e-3
 
 .control
 save v(valid) v(d4) v(d3) v(d2) v(d1) v(d0) v(xdut.xcore.ihp) v(xdut.xcore.ihn) v(xdut.xcore.qhp) v(xdut.xcore.qhn)

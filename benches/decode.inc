@@ -13,7 +13,7 @@ bqp qp_src 0 v = 1.2 + vid/4*sin(pi/180*(11.25*(first + v(index)) + 5.625))
 bqn qn_src 0 v = 1.2 - vid/4*sin(pi/180*(11.25*(first + v(index)) + 5.625))
 
 .csparam supply={vdd}
-.options klu
+.options klu reltol=2e-3
 
 .control
 save v(valid) v(d4) v(d3) v(d2) v(d1) v(d0)

@@ -17,7 +17,8 @@ set span_amplitudes {300 450 600 750 900}
 set erbw_cycles {127 205 307 409 511 615 717 819 921}
 
 # fixed offset draws of the four comparators, each with its own noise seed
-set draws {1 2 3 4 5 6 7 8 9 10}
+set draws {}
+for {set draw 1} {$draw <= $model_draws} {incr draw} {lappend draws $draw}
 
 set ramp_points 8192
 set ramp_turns 2

@@ -2,9 +2,11 @@
 
 set model_root [file dirname [file dirname [file normalize [info script]]]]
 
-# mismatch samples of the comparator's short offset run and of the held path, one a model draw,
-# and the processes run at once
-set offset_seeds {1 2 3 4 5 6 7 8 9 10}
+# mismatch samples of the comparator's short offset run and of the held path, the model's draws
+# (each held sample serves two draws with their own comparator offsets), and the processes run
+# at once
+set offset_seeds {1 2 3 4 5}
+set model_draws 10
 set parallel_runs 4
 
 proc fail {message} {
@@ -176,11 +178,13 @@ proc model_parameters {folder {samples 1} {noise 1}} {
 
     # held path of each draw against the nominal one: offset (V), gain ratio, lag (ns)
     if {$samples} {
+        global model_draws
         set held {}
-        foreach seed $offset_seeds {
+        for {set draw 1} {$draw <= $model_draws} {incr draw} {
+            set seed [lindex $offset_seeds [expr {($draw - 1) % [llength $offset_seeds]}]]
             set log [file join $folder th_lag_seed$seed run.log]
             set sample [figures_of $log]
-            set line $seed
+            set line $draw
             foreach channel {i q} {
                 lappend line [format %.4e [expr {([figure $sample held_offset_${channel}_mv $log] - $offset_nominal($channel)) / 1000.0}]]
             }
@@ -193,7 +197,7 @@ proc model_parameters {folder {samples 1} {noise 1}} {
             lappend held $line
         }
         if {[llength [lsort -unique [lmap line $held {lrange $line 1 end}]]] == 1} {
-            fail "the held path's [llength $held] mismatch samples all read alike"
+            fail "the held path's [llength $offset_seeds] mismatch samples all read alike"
         }
         write_text [file join $folder held.txt] "[join $held \n]\n"
     }

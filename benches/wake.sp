@@ -7,7 +7,7 @@ khuphase wake: supply ramp and power-down release, first two conversions
 .param vid=0.6 fin=281.25k ts0=2958.33n phi0=61.875
 .include $ROOT/benches/rotating.inc
 
-.options klu
+.options klu reltol=2e-3
 
 .control
 save v(valid) v(d4) v(d3) v(d2) v(d1) v(d0)
