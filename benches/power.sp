@@ -6,7 +6,7 @@ khuphase power: supply and bias power over eight conversions, 600 mVpp, split by
 .param vid=0.6 fin=281.25k ts0=2458.33n phi0=39.375
 .include $ROOT/benches/rotating.inc
 
-.options klu reltol=2e-3
+.options klu
 
 .control
 save v(valid) v(d4) v(d3) v(d2) v(d1) v(d0) v(vdd) vdd#branch v(ibias)

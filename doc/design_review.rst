@@ -361,3 +361,130 @@ variant, which is not built yet.
      - The layout scripts label those nets, and ``make layout`` fails when one is missing from the
        extracted netlist. th_track no longer reads a device's vdsat by name.
      - ``make layout`` in CI, and comp_noise on the extracted comparator in CI.
+
+
+Review of the drawn core
+------------------------
+
+The landed core was run whole on a clean clone on a second host and read as a designer reads it:
+every configuration's report, the layout scripts against their schematics with the kit's stress
+parameters, the benches, the model's parameter path, the faults and the pending list. Per-finger
+stress was simulated with the kit's tt models, and one convert run was profiled with four solver
+settings. The E rows come from that reading. The plan's repairs were then worked through by hand
+against the built project, and the F rows are the faults found in them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - The followers of each track-and-hold were one diffusion of eight 10 um fingers, A B B A A B B
+       A, so A owned both end fingers. With the drawn stress the held pair read about 3 mV of offset
+       of the same sign in I and Q, which cancels only at k = +1 and moves the other thresholds by
+       about a degree at 600 mVpp. Magic extracts no SA or SB, so no run saw it.
+     - serious
+     - The followers are two diffusions of four, ABBA beside BAAB, so each side owns two end and two
+       inner fingers in common centroid. Every drawn cell now signs off on its extracted netlist
+       with the drawn sa, sb and sd of every finger (F3).
+     - th_pair_offset with stress at four corners in CI; today's layout read 3.065 mV at tt before
+       the redraw (recorded run R19).
+   * - E2
+     - The comparator tail was six 2 um fingers in one diffusion against reference fingers that
+       each have an open end, so with stress it carried about 82 % of its design current and the
+       slow and cold crossing, already at 31.7 ns of the 41.7 ns half cycle, lost margin.
+     - serious
+     - The tail is drawn in the surroundings of its reference, and a row of the project's own holds
+       the tail current over the reference current within 3 % of the design ratio.
+     - comp_tail_ratio at every corner in CI; the decision time at the slow and cold crossings with
+       stress in recorded run R19.
+   * - E3
+     - MN1 and MN3 of the bias cell were ABBA in one diffusion with MN1 on both ends, and MP3 and
+       MP4 sat off the reference's centroid, so the PMOS bias lines ran a few percent high.
+     - minor
+     - Redrawn with the same rule as the tail.
+     - bias_wake and comp_tail_ratio in CI, recorded run R19.
+   * - E4
+     - No planted fault moved a figure of the model: the latch-load fault fails the comparator's own
+       row, and the DAC group miscount failed only the DAC's threshold row, in a configuration that
+       runs no model.
+     - serious
+     - The project's row sndr_typical holds the model's SNDR at tt on the nominal block runs (no
+       mismatch samples) at 30.2 dB or more, and the miscount is planted against it in the
+       converter's configuration.
+     - sndr_typical and the fault dac_group_miscount in CI.
+   * - E5
+     - The logic bench read a parameter file of an earlier model run, so its edges and skip bands did
+       not follow the cells, and its coverage figure stood at two values in the documents.
+     - serious
+     - The bench writes its own parameters from the design's ratios, with comparator offsets drawn
+       at the specification's 5 mV and noise at 1.0 mVrms, and the committed file and its make
+       target are gone.
+     - logic_bench and logic_coverage in CI (F4).
+   * - E6
+     - The low-supply settling row ran ff, 85 C and 1.62 V with low passives, while the case that
+       first failed had high ones.
+     - minor
+     - That case is a corner of the track-and-hold's own configuration, where every row of the cell
+       holds, with the settling and sampling rows moved there from the converter's configuration.
+     - Corner ff_hot_lowv of signoff/khuphase_th.toml in CI.
+   * - E7
+     - The model's mismatch draws rested on the order in which the deck and the header set the seed;
+       were it to change, every sample would read alike and SNDR would pass with no offsets.
+     - minor
+     - The model bench fails when its comparator samples or its held-path samples all read alike.
+     - The model bench in CI.
+   * - E8
+     - CI of ec76de3 took 2,091 s and 14,110 CPU s on the slower of two 8-core hosts, so a 2-core
+       host of that speed would nearly fill CI's two hours before the 6-bit variant adds about 40
+       whole-converter runs.
+     - serious
+     - A leaner DAC drive, reltol 2e-3 in the whole-converter decks after a side-by-side check, the
+       model's mismatch runs and the agreement bisection cut to what their figures need, and a
+       shorter comp_trip trial, all measured against the CI of ec76de3 on one host.
+     - CI's CPU seconds, recorded run R21; the solver check in recorded run R20.
+   * - F1
+     - A budget of 150 % of ec76de3's CPU with the 6-bit variant would need over 10,500 s on two
+       cores of the slower host.
+     - serious
+     - Both variants at most 130 % of ec76de3, the 5-bit alone at most 65 %, and the README states
+       which hosts CI fits.
+     - Recorded run R21 and the README's CI section.
+   * - F2
+     - The 5-bit's 65 % left out the work's own additions: the model fault's rerun, a fourth corner
+       and block runs in the logic bench would each take more than was left.
+     - serious
+     - Every new row and fault counted, the SNDR row on nominal block runs, the crossing case in the
+       track-and-hold's configuration, the logic bench on the design's ratios.
+     - Recorded run R21.
+   * - F3
+     - Stress typed into a schematic is checked once, since netgen drops sa, sb and sd, and a
+       redrawn cell could bring an end-finger offset back with CI green.
+     - serious
+     - Each layout script notes the sa, sb and sd of every finger it places, ``make layout`` writes
+       them into the extracted netlist (and fails where a device and a noted finger do not pair
+       up), and every configuration signs off on that netlist through its ``extracted`` key. The
+       model keeps each held channel's nominal offset as an offset.
+     - ``make layout`` and every configuration in CI.
+   * - F4
+     - The design's ratios with a fixed 5 mV band would check too few conversions, and a fixed band
+       with offsets drawn at 5 mV fails a correct control.
+     - serious
+     - Offsets drawn at 5 mV, noise at 1.0 mVrms, a band of each draw plus six sigma of noise, and
+       2,600 conversions.
+     - logic_coverage in CI.
+   * - F5
+     - A dummy at each end of A B B A A B B A leaves about a fifth of the stress difference and loads
+       OUTP alone.
+     - minor
+     - Not used: the followers are ABBA beside BAAB.
+     - th_pair_offset in CI.
+
+Minor points of the same review: the power bench now fails unless its eight codes are right; the DAC's
+threshold row judges the ratios of both signs; README and datasheet give one input range; comp_noise
+integrates the input-referred spectrum up to gm/(4C), still a .noise estimate; the comparator
+script's comments match its wires.
