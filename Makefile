@@ -39,7 +39,7 @@ NAMED_NETS_khuphase_th := hp hn sap san
 # net missing after extraction fails the build
 # The extraction reads the cell's configuration without its extracted key, since that names the
 # netlist written here.
-$(BUILD)/layout/%.gds: layout/%.tcl layout/common.tcl layout/stress.tcl
+$(BUILD)/layout/%.gds: layout/%.tcl layout/common.tcl layout/stress.tcl $(BUILD)/%.spice
 	rm -rf $(BUILD)/layout/$* && mkdir -p $(BUILD)/layout/$* $(BUILD)/stress
 	cd $(BUILD)/layout/$* && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $(CURDIR)/layout/$*.tcl > magic.log 2>&1 < /dev/null || { cat magic.log; exit 1; }
 	@test -f $(BUILD)/layout/$*/$*.gds || { cat $(BUILD)/layout/$*/magic.log; echo "magic wrote no $*.gds"; exit 1; }

@@ -10,12 +10,12 @@ C {ipin.sym} 20 -620 0 0 {name=p3 lab=INP}
 C {ipin.sym} 460 -620 0 1 {name=p4 lab=INN}
 C {ipin.sym} 640 -790 0 0 {name=p5 lab=STROBE}
 C {ipin.sym} -180 -820 0 0 {name=p6 lab=EN}
-C {ipin.sym} 150 -760 0 0 {name=p7 lab=VBP}
+C {ipin.sym} 150 -860 0 0 {name=p7 lab=VBP}
 C {opin.sym} 2900 -490 0 0 {name=p8 lab=OUT}
-C {sky130_fd_pr/pfet_01v8.sym} 220 -860 0 0 {name=M6 L=0.15 W=2 nf=1 mult=1 ad="'2*0.29'" pd="'2*(2+0.29)'" as="'2*0.29'" ps="'2*(2+0.29)'" nrd="'0.29/2'" nrs="'0.29/2'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {enable switch, wide so it drops a few mV of tail headroom} 260 -850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 220 -760 0 0 {name=M5 L=2 W=12 nf=1 mult=1 ad="'12*0.29'" pd="'2*(12+0.29)'" as="'12*0.29'" ps="'2*(12+0.29)'" nrd="'0.29/12'" nrs="'0.29/12'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {tail, three VBP units for 3 uA} 260 -750 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 220 -860 0 0 {name=M5 L=2 W=12 nf=1 mult=1 ad="'12*0.29'" pd="'2*(12+0.29)'" as="'12*0.29'" ps="'2*(12+0.29)'" nrd="'0.29/12'" nrs="'0.29/12'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {tail, three VBP units for 3 uA, source at VDD like its reference} 260 -850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 220 -760 0 0 {name=M6 L=0.15 W=2 nf=1 mult=1 ad="'2*0.29'" pd="'2*(2+0.29)'" as="'2*0.29'" ps="'2*(2+0.29)'" nrd="'0.29/2'" nrs="'0.29/2'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {enable switch below the tail, so its few mV come off headroom and not the tail's VGS} 260 -750 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 -620 0 0 {name=M1 L=1 W=30 nf=4 mult=1 ad="'2*7.5*0.29'" pd="'4*(7.5+0.29)'" as="'3*7.5*0.29'" ps="'6*(7.5+0.29)'" nrd="'0.29/7.5'" nrs="'0.29/7.5'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 T {30 um2 for offset, lvt for headroom at low common mode} 140 -610 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 380 -620 0 1 {name=M2 L=1 W=30 nf=4 mult=1 ad="'2*7.5*0.29'" pd="'4*(7.5+0.29)'" as="'3*7.5*0.29'" ps="'6*(7.5+0.29)'" nrd="'0.29/7.5'" nrs="'0.29/7.5'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -86,15 +86,15 @@ N -120 -880 -120 -760 {lab=EN}
 N -180 -820 -120 -820 {lab=EN}
 N -80 -850 -80 -790 {lab=enb}
 N -80 -820 150 -820 {lab=enb}
-N 150 -820 150 -860 {lab=enb}
-N 150 -860 200 -860 {lab=enb}
+N 150 -820 150 -760 {lab=enb}
+N 150 -760 200 -760 {lab=enb}
 C {lab_wire.sym} 40 -820 0 0 {name=l5 lab=enb}
 C {lab_pin.sym} 240 -890 0 1 {name=l6 lab=VDD}
 C {lab_pin.sym} 240 -860 0 1 {name=l7 lab=VDD}
 C {lab_pin.sym} 240 -760 0 1 {name=l8 lab=VDD}
 N 240 -830 240 -790 {lab=vt}
 C {lab_wire.sym} 240 -810 0 0 {name=l9 lab=vt}
-N 150 -760 200 -760 {lab=VBP}
+N 150 -860 200 -860 {lab=VBP}
 C {lab_pin.sym} 120 -620 0 1 {name=l10 lab=VDD}
 C {lab_pin.sym} 360 -620 0 0 {name=l11 lab=VDD}
 N 240 -730 240 -680 {lab=vs}

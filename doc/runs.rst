@@ -1061,3 +1061,84 @@ corners of R7 (commit 3a04205 with the comparator's tail in 2 um fingers):
 Every figure meets its row. The comparator and its SR latch now take up to 31.7 ns at the slow and
 cold crossings, against 25.1 ns on the schematic (R7) and the plan's 25 ns, inside the 41.7 ns half
 cycle. The extracted latch nodes carry 18.1 fF each against the schematic's 6 fF estimate.
+
+R20 Solver tolerance of the whole-converter decks, and the shorter bisections
+----------------------------------------------------------------------------
+
+Each whole-converter deck was run at tt, ss_cold and ff_hot with ``.options klu`` alone (reltol
+1e-3, the deck as it stood), with reltol 1e-4 (the reference that gives the old deck's own scatter)
+and with reltol 2e-3, on one netlist of commit da1d1f1 (``signoff sim`` with ``--samples 0``, one run
+a deck and corner). The tolerance of each figure is twice the largest scatter of the old deck
+against the reference over the corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - 1e-3, tt / ss_cold / ff_hot
+     - 1e-4
+     - 2e-3
+     - Tolerance
+   * - convert codes_right
+     - 8 / 8 / 8
+     - 8 / 8 / 8
+     - 8 / 8 / 8
+     - equal
+   * - convert held_i_mv
+     - 211.25 / 210.75 / 211.72
+     - 211.21 / 210.78 / 211.67
+     - 211.34 / 210.74 / 211.69
+     - 0.10
+   * - convert held_q_mv
+     - 168.94 / 167.62 / 169.90
+     - 168.85 / 167.59 / 169.89
+     - 168.87 / 167.62 / 169.87
+     - 0.18
+   * - decode_0 codes_right
+     - 8 / 8 / 8
+     - 8 / 8 / 8
+     - 8 / 8 / 8
+     - equal
+   * - decode_0 margin_mv
+     - 22.118 / 22.337 / 21.775
+     - 22.077 / 22.314 / 21.748
+     - 22.184 / 22.334 / 21.822
+     - 0.082
+   * - wake codes_right
+     - 2 / 2 / 2
+     - 2 / 2 / 2
+     - 2 / 2 / 2
+     - equal
+   * - convert CPU (s)
+     - 73.1 / 72.5 / 70.5
+     - 121.1 / 126.1 / 126.1
+     - 57.6 / 59.6 / 58.3
+     -
+   * - decode_0 CPU (s)
+     - 66.6 / 67.9 / 69.8
+     - 117.2 / 118.2 / 116.8
+     - 57.4 / 56.9 / 59.2
+     -
+   * - wake CPU (s)
+     - 28.7 / 31.2 / 25.8
+     - 50.2 / 49.9 / 41.7
+     - 23.2 / 25.6 / 27.9
+     -
+
+Every figure of convert, decode and wake at 2e-3 lies within its tolerance, so those decks take
+reltol 2e-3. The power deck (tt alone) read 49.026, 49.048 and 49.037 uW, but its track-and-hold
+share moved 0.014 uW at 2e-3 against a scatter of 0.004 uW (30.933, 30.937 and 30.947 uW), so the
+power deck keeps the default tolerance.
+
+``comp_trip`` now reads its decision two cycles after the prior one, where it waited four. On the
+extracted comparator of the same commit (``signoff sim signoff/khuphase_comp.toml comp_trip``) the
+bisected offset read -0.0293 / -0.0244 / -0.0391 mV with four cycles and -0.0342 / -0.0244 / -0.0391
+mV with two, within one 4.9 uV step of the bisection, in 24.0 / 23.5 / 23.6 CPU s against 29.9 /
+29.3 / 29.2. The trip point from below moves with the shorter recovery (0.103 to 0.093 mV at tt,
+0.288 to 0.249 mV at ss_cold), so the hysteresis it prints is that of a decision two cycles after the
+last.
+
+The agreement bench bisects each threshold in five steps within 2 degrees of its ideal phase, where it
+took eight steps within 4 degrees, and ends within 1/16 degree of the threshold. At tt on commit
+da1d1f1 it found 11.372, 21.864 and 35.054 degrees on transistors and the same on the model (179
+CPU s for the bench).

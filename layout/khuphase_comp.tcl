@@ -86,7 +86,8 @@ load khuphase_comp
 # input pair
 # M1 (A, drain xn) and M2 (B, drain xp) as four fingers each in two rows about the axis y = 0,
 # ABBA in row n (north) over BAAB in row s, with a dummy at each end of each row. The pattern
-# is symmetric about the axis with A and B exchanged, and so is every wire drawn for it.
+# is symmetric about the axis with A and B exchanged, and so is every wire drawn for it but the
+# input leads.
 set pairwidth 30
 set fingers 4
 set fw [expr {double($pairwidth) / $fingers}]
@@ -162,6 +163,7 @@ foreach row {n s} sign {1 -1} {
 
 # gates: the inner pair of a row joined at its pads, the outer pair over a line beyond them;
 # each input leaves on m3 and crosses to the other row on an m4 riser east of the ring
+# INN's riser stands 1 um east of INP's, so INN carries 11.1 um of m3 lead against INP's 9.1 um.
 set xinp 6.2
 set xinn 7.2
 foreach row {n s} sign {1 -1} inner {INN INP} outer {INP INN} {
@@ -188,36 +190,47 @@ rect m4 [expr {$xinn - 0.25}] -$yline [expr {$xinn + 0.25}] [pady n2 t]
 fet M6 pfet_01v8 2 0.15 1 0 -12.4 0.18
 fet M16 pfet_01v8 0.84 0.15 0 1 -13.6 -0.18
 fet M17 nfet_01v8 0.42 0.15 0 1 -15.3 -0.41
-rect nwell -14.2 -7.4 -8.7 7.4
+rect nwell -14.2 -8.1 -8.7 8.1
 
-# M5 is drawn in 2 um fingers like the bias cell's VBP reference, because the narrow-width
-# effect moves a mirror's ratio between unequal fingers. The kit cell is turned so that its six
-# fingers stack north to south with their gate pads east. vt takes the middle strip and the two
-# 4.58 um off it, and vs the other four.
+# M5 is drawn as three diffusions of two 2 um fingers, vt on the middle strip and VDD on the outer
+# two, so that each finger has one open end and one shared strip like those of the bias cell's VBP
+# reference. Six fingers in one diffusion carry about 81 % of what six such fingers carry at the
+# same VGS. The kit cells are turned so that the fingers stack north to south with their gate pads east.
 set xtail -10.3
-place [kit pfet_01v8 2 2 1 0 6] $xtail 0 90
-stress pfet_01v8 2 2 [lrepeat 6 VBP] {vs vt vs vt vs vt vs}
+set island 5.4
+foreach k {-1 0 1} {
+    place [kit pfet_01v8 2 2 1 0 2] $xtail [expr {$k * $island}] 90
+    stress pfet_01v8 2 2 {VBP VBP} {VDD vt VDD}
+}
 set xvt [expr {$xtail - 0.7}]
-set xvs [expr {$xtail + 0.35}]
+set xsupply [expr {$xtail + 0.35}]
 set xgate [expr {$xtail + 1.14}]
-foreach k {-3 -2 -1 0 1 2 3} {
-    via1 [expr {$k % 2 ? $xvs : $xvt}] [expr {$k * 2.29}]
+foreach k {-1 0 1} {
+    set y [expr {$k * $island}]
+    via1 $xvt $y
+    via1 $xsupply [expr {$y - 2.29}]
+    via1 $xsupply [expr {$y + 2.29}]
 }
-rect m2 [expr {$xvt - 0.19}] -4.58 [expr {$xvt + 0.19}] 4.58
-rect m2 [expr {$xvs - 0.19}] -6.87 [expr {$xvs + 0.19}] 6.87
-rect m1 [expr {$xgate - 0.115}] -6.705 [expr {$xgate + 0.115}] 6.705
-foreach y [list $ysource -$ysource] {
-    stack $xvs $y 2 3
-    rect m3 $xvs [expr {$y - 0.25}] [source n4] [expr {$y + 0.25}]
-}
+set tailedge [expr {$island + 2.29}]
+rect m2 [expr {$xvt - 0.19}] -$island [expr {$xvt + 0.19}] $island
+rect m2 [expr {$xsupply - 0.19}] -$tailedge [expr {$xsupply + 0.19}] $tailedge
+rect m1 [expr {$xgate - 0.115}] [expr {-$island - 2.125}] [expr {$xgate + 0.115}] [expr {$island + 2.125}]
+foreach y [list $tailedge -$tailedge] {stack $xsupply $y 2 4}
+
+# M6 between the tail and the pair's sources, M16 fed from the vdd strap
 rect m1 [right M6] -0.15 [expr {$xtail - 1.0}] 0.15
-rect m1 [right M16] -0.15 [left M6] 0.15
+via1 [left M6] 0
+rect m2 [expr {[left M6] - 0.19}] -$ysource [expr {[left M6] + 0.19}] $ysource
+foreach y [list $ysource -$ysource] {
+    stack [left M6] $y 2 3
+    rect m3 [left M6] [expr {$y - 0.25}] [source n4] [expr {$y + 0.25}]
+}
+stack [right M16] 0 1 4
 rect m1 [expr {[right M17] - 0.115}] -0.3 [expr {[left M16] + 0.115}] -0.1
 rect m1 [expr {[left M16] - 0.115}] $dhi(M16) [expr {[left M16] + 0.115}] 1.435
 rect m1 [expr {[left M16] - 0.115}] 1.205 [expr {$fx(M6) + 0.145}] 1.435
 rect m1 [expr {$fx(M17) - 0.145}] [expr {[pady M17 b] - 0.115}] [expr {$fx(M16) + 0.145}] [expr {[pady M16 b] + 0.115}]
 tap n -13.8 -3.085 -12.0 -2.915
-rect m1 [expr {[left M6] - 0.115}] -3.0 [expr {[left M6] + 0.115}] $dlo(M6)
 set xtap17 [expr {$fx(M17) - 1.0}]
 tap p [expr {$xtap17 - 0.085}] -1.5 [expr {$xtap17 + 0.085}] 0.5
 rect m1 $xtap17 -0.35 [left M17] -0.15
@@ -451,10 +464,11 @@ foreach sign {1 -1} {
     stack -5.0 [expr {$sign * $ringy}] 1 4
     rect m4 -5.3 [expr {min($sign * $ringy, $sign * $yvdd)}] -4.7 [expr {max($sign * $ringy, $sign * $yvdd)}]
     stack $xvdd [expr {$sign * 4.65}] 1 4
+    rect m4 [expr {$xsupply - 0.25}] [expr {min($sign * $tailedge, $sign * $yvdd)}] [expr {$xsupply + 0.25}] [expr {max($sign * $tailedge, $sign * $yvdd)}]
 }
 rect m4 [expr {$xvdd - 0.3}] -$yvdd [expr {$xvdd + 0.3}] $yvdd
 stack -13.4 -3.0 1 4
-rect m4 -13.7 -$yvdd -13.1 -3.0
+rect m4 -13.7 -$yvdd -13.1 0
 rect m4 [expr {$xtap17 - 0.3}] [expr {$yvss - 0.3}] [expr {$xvss + 0.3}] [expr {$yvss + 0.3}]
 stack $xtap17 -1.0 1 4
 rect m4 [expr {$xtap17 - 0.3}] $yvss [expr {$xtap17 + 0.3}] -1.0

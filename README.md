@@ -130,7 +130,7 @@ Other tools: ngspice with `d_cosim`, xschem, Verilator, Icarus Verilog, Magic, N
 | follower | nfet_01v8_lvt W=20 L=1 | nfet_01v8_lvt W=40 L=0.5, 0.81 pF hold | same settling case (recorded run R6) |
 | DAC bottom plates | met2 under the array | met1 tracks to met3 buses | less coupling to the plates above, so the references settle faster at ss_cold (failure note on the DAC's settling) |
 | top-plate reset | in the switch row | at the north edge beside the top-plate buses | no long top-plate lines over the bottom-plate buses |
-| comparator tail | W=12 L=2 | six fingers of W=2 L=2 | the bias cell's mirror reference is interdigitated in 2 um fingers, and a wide tail mirrored it 24 % low (failure note on the tail against the drawn bias mirror) |
+| comparator tail | W=12 L=2 | six fingers of W=2 L=2 in three diffusions, enable switch between the tail and the pair | the bias cell's mirror reference is drawn in 2 um fingers, and a wide tail mirrored it 24 % low (failure note on the tail against the drawn bias mirror). The switch above the tail took 6 % off its current at tt (failure note on the tail under diffusion stress) |
 
 ## Documents
 
