@@ -5,7 +5,8 @@
 source [file join [file dirname [file normalize [info script]]] model_blocks.tcl]
 
 set amplitude_vpp 0.6
-# the limit is 2 deg, so the bisection stops within 1/16 deg of each threshold
+# the limit is 2 deg, so each search stops within 1/16 deg of its threshold, as five halvings
+# of the window leave it
 set window_deg 2.0
 set steps 5
 set ratios {0.2 0.4 0.7}
@@ -105,6 +106,10 @@ print strobe_input_mv
     if {![regexp -line {^decision\s*=\s*(\S+)} $text -> level] || ![string is double -strict $level]} {
         fail "no decision in $log"
     }
+    if {![regexp -line {^strobe_input_mv\s*=\s*(\S+)} $text -> ::strobe_input($degrees)]
+            || ![string is double -strict $::strobe_input($degrees)]} {
+        fail "no comparator input at the strobe in $log"
+    }
     set supply [need_env SIGNOFF_VDD]
     if {$level > 0.8 * $supply} {return 1}
     if {$level < 0.2 * $supply} {return 0}
@@ -124,27 +129,62 @@ proc decide_model {binary params ratio degrees} {
     return $decision
 }
 
-# k*I > Q holds below the threshold phase, so the comparator falls through it
-proc bisect {decider ratio} {
-    global window_deg steps
+# k*I > Q holds below the threshold phase, so the comparator falls through it; the bracket is
+# halved until it is as narrow as the given number of steps leave the window
+proc window_ends {decider ratio} {
+    global window_deg
     set ideal [expr {atan($ratio) * 180.0 / acos(-1)}]
     set low [expr {$ideal - $window_deg}]
     set high [expr {$ideal + $window_deg}]
     if {[{*}$decider $ratio $low] != 1 || [{*}$decider $ratio $high] != 0} {
         fail "k = $ratio: the threshold is not within $window_deg deg of [format %.3f $ideal] deg"
     }
-    for {set step 0} {$step < $steps} {incr step} {
+    return [list $low $high]
+}
+
+proc final_width {} {
+    global window_deg steps
+    expr {2.0 * $window_deg / 2 ** $steps}
+}
+
+proc bisect {decider ratio low high} {
+    while {$high - $low > [final_width] * 1.000001} {
         set middle [expr {($low + $high) / 2.0}]
         if {[{*}$decider $ratio $middle]} {set low $middle} else {set high $middle}
     }
     return [expr {($low + $high) / 2.0}]
 }
 
+# On transistors the comparator input at the strobe is linear in phase across the window, so the
+# window ends give an estimate of the crossing, and two trials half the final width either side of
+# it confirm the threshold there. Where they do not, the bisection goes on from the bracket found.
+proc locate_transistor {folder ratio} {
+    set decider [list decide_transistor $folder]
+    lassign [window_ends $decider $ratio] low high
+    set at_low $::strobe_input($low)
+    set at_high $::strobe_input($high)
+    if {$at_low != $at_high} {
+        set estimate [expr {$low + ($high - $low) * $at_low / ($at_low - $at_high)}]
+        set half [expr {[final_width] / 2.0}]
+        foreach trial [list [expr {$estimate - $half}] [expr {$estimate + $half}]] {
+            if {$trial <= $low || $trial >= $high} continue
+            if {[{*}$decider $ratio $trial]} {set low $trial} else {set high $trial}
+        }
+    }
+    bisect $decider $ratio $low $high
+}
+
+proc locate_model {binary params ratio} {
+    set decider [list decide_model $binary $params]
+    lassign [window_ends $decider $ratio] low high
+    bisect $decider $ratio $low $high
+}
+
 if {[lindex $argv 0] eq "--ratio"} {
     set ratio [lindex $argv 1]
     set folder [file join [need_env SIGNOFF_DIR] k$ratio]
     file mkdir $folder
-    puts [format %.4f [bisect [list decide_transistor $folder] $ratio]]
+    puts [format %.4f [locate_transistor $folder $ratio]]
     exit 0
 }
 
@@ -159,7 +199,7 @@ set model_folder [file join [need_env SIGNOFF_DIR] model]
 set params [model_parameters $model_folder 0 0]
 set binary [compile_model $model_folder khuphase_threshold_tb]
 foreach ratio $ratios {
-    set model($ratio) [format %.4f [bisect [list decide_model $binary $params] $ratio]]
+    set model($ratio) [format %.4f [locate_model $binary $params $ratio]]
 }
 
 foreach ratio $ratios {
@@ -181,6 +221,6 @@ foreach ratio $ratios {
     set error_deg [expr {max($error_deg, abs($model($ratio) - $found($ratio)))}]
 }
 
-# both bisections end within 1/16 deg of their thresholds
+# both searches end within 1/16 deg of their thresholds
 puts "threshold_err_deg = [format %.4f $error_deg]"
 puts "bisection_seconds = [format %.1f [expr {([clock milliseconds] - $started) / 1000.0}]]"

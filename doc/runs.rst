@@ -1062,6 +1062,74 @@ Every figure meets its row. The comparator and its SR latch now take up to 31.7 
 cold crossings, against 25.1 ns on the schematic (R7) and the plan's 25 ns, inside the 41.7 ns half
 cycle. The extracted latch nodes carry 18.1 fF each against the schematic's 6 fF estimate.
 
+R19 Diffusion stress of the drawn cells
+---------------------------------------
+
+From commit 003470c on, ``make layout`` writes the drawn sa, sb and sd of every MOS finger into the
+netlist that Magic extracts, and every configuration signs off on it. The first runs with stress were
+on the layouts as they stood, and the same benches ran again after each redraw (``signoff sim
+signoff/CELL.toml BENCH --corner CORNER``; comp_cm at the crossing corners of ``make crossings``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - As drawn before, tt / ss_cold / ff_hot
+     - Redrawn, tt / ss_cold / ff_hot
+   * - th_offset pair_offset_signed_mv
+     - -3.065 / -3.050 / -3.080
+     - -0.0015 / -0.0191 / 0.0067
+   * - comp_tail tail current (uA)
+     - 2.41 / 2.19 / 2.56
+     - 3.04 / 2.93 / 3.12
+   * - comp_tail tail_ratio_err_pct
+     - 24.6 / 30.0 / 21.7
+     - 0.45 / 1.27 / 0.40
+   * - comp_trip systematic_mv
+     - 0.029 / 0.024 / 0.039
+     - 0.029 / 0.024 / 0.044
+
+The held-pair offset of the followers' old finger order was -3.100 mV at the fourth corner of the
+track-and-hold's configuration (ff, 85 C, 1.62 V, high passives). With the tail in islands like its
+reference but its enable switch still between VDD and the tail's source, the tail's error read
+7.5 / 10.8 / 6.1 %, because the switch's drop came off the tail's gate-source voltage. The bias cell's
+VBP reference sits 9 % above MN1's input current at tt after the redraw (6.2 % on the schematic,
+which has no stress), from the unlike drain voltages of MN1 and MN3.
+
+The comparator's slowest decision at the crossing corners (comp_cm, 2 mV at the input):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Without stress (R18)
+     - With stress, as drawn before
+     - With stress, redrawn
+   * - ss_cold_nominal_rc
+     - 31.70
+     - 32.74
+     - 28.83
+   * - ss_cold_low_rc
+     - 31.60
+     - 32.64
+     - 28.74
+   * - ff_hot_lowv
+     - 30.47
+     - 30.77
+     - 29.41
+   * - ff_hot_high_rc
+     - 25.56
+     - 24.97
+     - 24.28
+   * - ff_lowv_high_rc
+     - 30.72
+     - 31.03
+     - 29.67
+
+Every decision was right in every run. With the followers' old finger order and stress, the model at
+tt (``signoff sim signoff/khuphase.toml model --corner tt``, which still folded the held offset into the
+gain) read 30.543 dB.
+
 R20 Solver tolerance of the whole-converter decks, and the shorter bisections
 ----------------------------------------------------------------------------
 
