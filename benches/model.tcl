@@ -23,12 +23,17 @@ for {set draw 1} {$draw <= $model_draws} {incr draw} {lappend draws $draw}
 set ramp_points 8192
 set ramp_turns 2
 
+# the tone sweep rests on each channel's track-mode lag, so it runs on the draws whose held
+# samples differ
+set sweep_draws [lrange $draws 0 [llength $offset_seeds]-1]
+
 set nominal [expr {[lindex $argv 0] eq "--nominal"}]
 if {$nominal} {
     set amplitudes [list $reference_amplitude]
     set span_amplitudes {}
     set erbw_cycles [list $tone_cycles]
     set draws {0}
+    set sweep_draws {0}
 }
 
 proc sndr_of {path cycles} {
@@ -59,7 +64,7 @@ foreach draw $draws {
         lappend plan "tone $draw $amplitude $tone_cycles $points [file join $records d${draw}_a${amplitude}.txt]"
     }
     foreach cycles $erbw_cycles {
-        if {$cycles == $tone_cycles} continue
+        if {$cycles == $tone_cycles || $draw ni $sweep_draws} continue
         lappend plan "tone $draw $reference_amplitude $cycles $points [file join $records d${draw}_c${cycles}.txt]"
     }
     if {!$nominal && $draw == [lindex $draws 0]} {
@@ -90,7 +95,7 @@ foreach draw $draws {
     foreach cycles $erbw_cycles {
         if {$cycles == $tone_cycles} {
             set tone($draw,$cycles) $sndr($draw,$reference_amplitude)
-        } else {
+        } elseif {$draw in $sweep_draws} {
             set tone($draw,$cycles) [sndr_of [file join $records d${draw}_c${cycles}.txt] $cycles]
         }
     }
@@ -111,16 +116,17 @@ foreach draw $draws {
     set wide {}
     foreach amplitude $amplitudes {dict set wide $amplitude $sndr($draw,$amplitude)}
     set narrow [dict filter $wide script {amplitude figure} {expr {$amplitude in $span_amplitudes}}]
-    set sweep {}
-    foreach cycles $erbw_cycles {dict set sweep [expr {$cycles * 1000.0 / $points}] $tone($draw,$cycles)}
     if {[catch {
         set span_db [expr {max($span_db, [dict get [sndr::span $narrow $reference_amplitude] span_db])}]
         set span_wide_db [expr {max($span_wide_db, [dict get [sndr::span $wide $reference_amplitude] span_db])}]
-        set band [sndr::erbw $sweep]
     } message]} {
         fail "draw $draw: $message"
     }
     set sndr_db [expr {min($sndr_db, $sndr($draw,$reference_amplitude))}]
+    if {$draw ni $sweep_draws} continue
+    set sweep {}
+    foreach cycles $erbw_cycles {dict set sweep [expr {$cycles * 1000.0 / $points}] $tone($draw,$cycles)}
+    if {[catch {sndr::erbw $sweep} band]} {fail "draw $draw: $band"}
     if {[dict get $band erbw_khz] < $erbw_khz} {
         set erbw_khz [dict get $band erbw_khz]
         set erbw_bound [dict get $band bound]
@@ -144,7 +150,7 @@ foreach amplitude $amplitudes {
 }
 foreach cycles $erbw_cycles {
     set worst Inf
-    foreach draw $draws {set worst [expr {min($worst, $tone($draw,$cycles))}]}
+    foreach draw $sweep_draws {set worst [expr {min($worst, $tone($draw,$cycles))}]}
     puts "sndr_[expr {round($cycles * 1000.0 / $points)}]khz_db = [format %.3f $worst]"
 }
 

@@ -12,7 +12,7 @@ Charge-Redistribution Phase Domain ADC for Low Power FSK/PSK Demodulation" (Sect
 comparisons give the octant, and two steps of successive approximation weigh the held I against
 the held Q in two differential unary DACs whose ratios k = 0.2, 0.4 and 0.7 place the in-octant
 thresholds at atan k. No amplitude or arctangent is computed, so the code holds over an input
-amplitude range of 200 to 900 mVpp.
+amplitude range of 300 to 900 mVpp.
 
 The IP contains two source-follower track-and-holds, two DACs of 20 cap_mim_m3_1 units a side,
 four static latched comparators, a bias cell fed by a 1 uA reference current, and the conversion
@@ -50,7 +50,7 @@ Pins
      - 1.62 to 1.98 V
    * - IP, IN
      - input
-     - differential I, 1.2 V common mode, 200 to 900 mVpp differential
+     - differential I, 1.2 V common mode, 300 to 900 mVpp differential
    * - QP, QN
      - input
      - differential Q, as I
@@ -296,8 +296,9 @@ says whether a figure comes from those or from the model.
 
 The CI run is that of 2026-12-23 on a clean clone of commit 0223002, whose figures equal those of the CI run of commit 3a04205. The recorded runs are described
 in the recorded runs document. Comparator noise is an estimate from .noise, because ngspice has no
-periodic noise analysis. It integrates the latch-node noise with the precharge switch open over the
-preamplifier's noise bandwidth gm/(4C) and divides by its gain. The power split comes from the power
+periodic noise analysis. With the precharge switch open, the latch-node noise is referred to the
+input at each frequency and integrated up to the preamplifier's noise bandwidth gm/(4C), so the
+gain's roll-off below that bandwidth is counted. The power split comes from the power
 bench, which meters each block's supply in a copy of the core, and its four shares add up to the
 total.
 

@@ -1206,7 +1206,13 @@ mV with two, within one 4.9 uV step of the bisection, in 24.0 / 23.5 / 23.6 CPU 
 0.288 to 0.249 mV at ss_cold), so the hysteresis it prints is that of a decision two cycles after the
 last.
 
-The agreement bench bisects each threshold in five steps within 2 degrees of its ideal phase, where it
-took eight steps within 4 degrees, and ends within 1/16 degree of the threshold. At tt on commit
-da1d1f1 it found 11.372, 21.864 and 35.054 degrees on transistors and the same on the model (179
-CPU s for the bench).
+The agreement bench searches each threshold within 2 degrees of its ideal phase, where it searched 4
+degrees in eight halvings. On transistors the comparator input at the strobe of the two window ends
+gives a linear estimate of the crossing, and two trials 1/16 degree either side of it confirm the
+threshold, so a threshold takes four runs of the reduced deck in place of ten; bisection takes over
+from the bracket found where the two trials do not confirm it. The model is bisected five times in the
+same window. Both end within 1/16 degree of their thresholds. At tt on commit 8b7157d (comparator
+tail redrawn) the transistors gave 11.272, 21.737 and 34.967 degrees and the model 11.372, 21.864
+and 35.054 degrees, a largest difference of 0.127 degree, in 123 CPU s for the bench, where five
+halvings took 179 CPU s on commit da1d1f1 (transistors and model both at 11.372, 21.864 and 35.054
+degrees).

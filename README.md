@@ -86,11 +86,13 @@ Areas and wiring are khuphase_CELL.area_um2 and khuphase_CELL.wiring_fF of the s
 
 Power at tt splits as 6.14 uW in the bias cell with its pin, 28.31 uW in the two track-and-holds, 6.52 uW in the four comparators and 5.30 uW in the two DACs and drives (power bench of the same CI run, which meters each block's supply in a copy of the core). With PD high the supply takes 8.3 nA at tt, 4.5 nA at ss_cold and 645 nA at ff_hot (pd_current, recorded run R18).
 
-The model (`model/khuphase_analog.sv`) is real-number SystemVerilog of the held path, the two DACs and the four comparators, driven by the unchanged `rtl/khuphase_ctrl.sv` in Icarus. Its `model` bench runs `dac_ratio`, `th_held`, `comp_trip` (the systematic offset), `comp_offset` in ten fixed-seed mismatch samples (the offset sigma), `comp_noise` and `th_lag` nominal and in ten fixed-seed samples at the corner of the run. Draw n of the model takes each channel's held offset, gain and track-mode lag from sample n of `th_lag`, and each comparator's offset from the sigma. `meas/sndr.tcl` takes the SNDR of each record. An ideal 5-bit quantizer reads 31.14 dB on the specified tone, not the 31.4 dB of the 6.02 N + 1.76 dB formula (failure note on the ideal quantizer figure), and the two tests that hold 31.4 dB stay in as listed misses.
+The model (`model/khuphase_analog.sv`) is real-number SystemVerilog of the held path, the two DACs and the four comparators, driven by the unchanged `rtl/khuphase_ctrl.sv` in Icarus. Its `model` bench runs `dac_ratio`, `th_held`, `comp_trip` (the systematic offset), `comp_noise` and `th_lag` nominal, and `comp_offset` (the offset sigma) and `th_lag` in five fixed-seed mismatch samples each, at the corner of the run. Each held channel keeps its nominal offset from `th_lag` as an offset, apart from its gain, so an offset common to I and Q moves the model's thresholds as it moves the transistors'. Draws n and n + 5 of the ten take each channel's held offset, gain and track-mode lag from sample n of `th_lag`, and every draw its own comparator offsets from the sigma. The bench fails when the samples of either deck all read alike. The tone sweep for ERBW runs on draws 1 to 5, whose held samples differ. The `model_nominal` bench (`benches/model.tcl --nominal`) runs the nominal block decks alone and the specified tone on draw 0 (systematic offsets, nominal held path, noise), for the row sndr_typical. `meas/sndr.tcl` takes the SNDR of each record. An ideal 5-bit quantizer reads 31.14 dB on the specified tone, not the 31.4 dB of the 6.02 N + 1.76 dB formula (failure note on the ideal quantizer figure), and the two tests that hold 31.4 dB stay in as listed misses.
 
 Every block's shortest bench also ran at five corners where the supply, temperature and passive ranges cross, on the schematic cells (`make crossings`, recorded runs R7 and R8) and again on the extracted cells (recorded run R18).
 
-The planted faults are comparator latch loads with W and L swapped in the schematic and the layout alike (a trip point moved alike in every sample, caught by comp_systematic), a latch link drawn off its mirror image (caught by comp_systematic), a DAC unit wired to the wrong group in the layout script (caught by LVS), a DAC group miscounted in the schematic and the layout alike (caught by dac_thresholds), a swapped sign in the odd-octant code of the control (caught by the logic bench) and a register of the control without its reset (caught by the reset test).
+The planted faults are comparator latch loads with W and L swapped in the schematic and the layout alike (a trip point moved alike in every sample, caught by comp_systematic), a latch link drawn off its mirror image (caught by comp_systematic), a DAC unit wired to the wrong group in the layout script (refused by `make layout`, whose extraction runs the LVS match), a DAC group miscounted in the schematic and the layout alike (caught by dac_thresholds on the DAC alone and by sndr_typical on the model), a swapped sign in the odd-octant code of the control (caught by the logic bench) and a register of the control without its reset (caught by the reset test).
+
+The logic bench (`benches/logic.tcl`) runs the control around the model with the design's own ratios (k = 0.2, 0.4, 0.7 and 1 of each sign, alpha 0.85, held gain 0.9), comparator offsets drawn at the specification's 5 mV sigma and noise at its 1.0 mVrms. It skips a conversion whose phase lies within a comparator's drawn offset plus six sigma of noise of an edge, and runs 2,600 conversions between PD pulses so that more than 1,000 are checked. No bench reads a committed parameter file.
 
 ### CI time
 
@@ -110,12 +112,11 @@ The sign-off of commit fd0941a (two configurations) took 5836 CPU s on the same 
 
     make sim        # one conversion sequence at typical, prints the codes read
     make test       # control bench against ideal comparators, then the tcltest tests
-    make layout     # the five drawn cells into build/layout/CELL.gds, named nets checked
+    make layout     # the five drawn cells, extracted, with the drawn stress of every finger
     make crossings  # each block's shortest bench at the crossing corners
-    make model-params  # the model's parameters at typical for the logic bench
     make plots      # the layout pictures and the model's curves in doc/
 
-`make` netlists the leaf cells with xschem into `build/`, builds the control into a `d_cosim` library with Verilator and draws the five leaf cells with Magic. For the comparator and the track-and-hold it then extracts the layout (`signoff extract`) and fails when a net that a bench probes (xp, xn, hp, hn, sap, san) is missing from the extracted netlist. CI (`.ci/run`) builds from source, runs `make test`, then `signoff run` whole on every configuration in `signoff/`, the cells first and the converter last, prints the wall and CPU seconds of each and their CPU total, and prints the open items.
+`make` netlists the leaf cells with xschem into `build/`, builds the control into a `d_cosim` library with Verilator and draws the five leaf cells with Magic. Each cell is then extracted through signoff's LVS match (`signoff extract`), and the build fails when the layout does not match its schematic or when a net that a bench probes (xp, xn, hp, hn, sap, san) is missing. Magic writes no sa, sb or sd, so every layout script notes the drawn diffusion lengths of each MOS finger it places (`stress` and `device` in `layout/common.tcl`), and `layout/stress.tcl` adds them to the extracted netlist as `build/stress/CELL.spice`. It fails when an extracted device and a noted finger do not pair up one to one. Every configuration signs off on those netlists through its `extracted` key, so every simulation carries the kit's diffusion-stress terms. CI (`.ci/run`) builds from source, runs `make test`, then `signoff run` whole on every configuration in `signoff/`, the cells first and the converter last, prints the wall and CPU seconds of each and their CPU total, and prints the open items.
 
 The project needs `signoff`, the sign-off command installed on the build machine. It judges every row of the specification at the tt, ss_cold and ff_hot corners and with fixed-seed mismatch, and each drawn cell's DRC, LVS and extraction. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything failing stands in `signoff/pending`.
 
