@@ -12,16 +12,21 @@ vpd pd 0 0
 xbias vdd vss ibias pd vbn vbp vcm khuphase_bias
 
 * equal inputs through 10 kOhm a pin, kept silent because the source's noise is not the comparator's
-vsrcp srcp 0 dc {cm} ac 0.5
-vsrcn srcn 0 dc {cm} ac 0.5 180
-rsrcp srcp inp 10k noisy=0
-rsrcn srcn inn 10k noisy=0
+vsrcp srcp 0 dc {cm}
+vsrcn srcn 0 dc {cm}
+rsrcp srcp platep 10k noisy=0
+rsrcn srcn platen 10k noisy=0
 
 * top-plate stand-in, 0.6 pF a side, and the wire to it
-xplatep inp vss sky130_fd_pr__cap_mim_m3_1 W=17 L=17 MF=1 m=1
-xplaten inn vss sky130_fd_pr__cap_mim_m3_1 W=17 L=17 MF=1 m=1
-cwirep inp vss 10f
-cwiren inn vss 10f
+xplatep platep vss sky130_fd_pr__cap_mim_m3_1 W=17 L=17 MF=1 m=1
+xplaten platen vss sky130_fd_pr__cap_mim_m3_1 W=17 L=17 MF=1 m=1
+cwirep platep vss 10f
+cwiren platen vss 10f
+
+* the ac input sits between the plate and the pin, so the noise is referred to the comparator's own
+* input; referred to the sources it would be divided by the 10 kOhm and plate pole near 26 MHz
+vpinp platep inp dc 0 ac 0.5
+vpinn platen inn dc 0 ac 0.5 180
 
 * strobe held high so the precharge switch is open, enable high
 vstrobe strobedrv 0 dc {vdd}
@@ -53,8 +58,8 @@ let gain = abs((v(xdut.xp) - v(xdut.xn))/(v(inp) - v(inn)))
 set gainvalue = "$&gain"
 
 * node admittance from the test current alone, at 1 kHz and 300 MHz
-alter vsrcp acmag=0
-alter vsrcn acmag=0
+alter vpinp acmag=0
+alter vpinn acmag=0
 alter iinjp acmag=1
 alter iinjn acmag=1
 ac lin 1 1k 1k
@@ -68,8 +73,8 @@ set capvalue = "$&cap"
 * below gm/(4C) is counted
 alter iinjp acmag=0
 alter iinjn acmag=0
-alter vsrcp acmag=0.5
-noise v(xdut.xp, xdut.xn) vsrcp dec 50 1k 100g
+alter vpinp acmag=0.5
+noise v(xdut.xp, xdut.xn) vpinp dec 50 1k 100g
 setplot previous
 wrdata noise.txt inoise_spectrum
 
