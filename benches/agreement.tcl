@@ -66,14 +66,13 @@ rstrobe strobe_src strobe 50
 xbias vdd 0 ibias 0 vbn vbp vcm khuphase_bias
 xthi vdd 0 ip in track th_en vbn ihp ihn khuphase_th
 xthq vdd 0 qp qn track th_en vbn qhp qhn khuphase_th
-xdrive vdd 0 rst smp x4 x3 x2 x1 x0 rstg
-+ smpn_a smpp_a strn_a strp_a crsn_a crsp_a smpn_b smpp_b strn_b strp_b crsn_b crsp_b
-+ smpn_c smpp_c strn_c strp_c crsn_c crsp_c smpn_d smpp_d strn_d strp_d crsn_d crsp_d
-+ smpn_e smpp_e strn_e strp_e crsn_e crsp_e khuphase_dac_drive
+xdrive vdd 0 rst smp x4 x3 x2 x1 x0 rstg smpn smpp
++ strn_a strp_a crsn_a crsp_a strn_b strp_b crsn_b crsp_b strn_c strp_c crsn_c crsp_c
++ strn_d strp_d crsn_d crsp_d strn_e strp_e crsn_e crsp_e khuphase_dac_drive
 xdacq vdd 0 qhp qhn ihp ihn vcm rstg
-+ smpn_a smpp_a strn_a strp_a crsn_a crsp_a smpn_b smpp_b strn_b strp_b crsn_b crsp_b
-+ smpn_c smpp_c strn_c strp_c crsn_c crsp_c smpn_d smpp_d strn_d strp_d crsn_d crsp_d
-+ smpn_e smpp_e strn_e strp_e crsn_e crsp_e tqp tqn khuphase_dac
++ smpn smpp strn_a strp_a crsn_a crsp_a smpn smpp strn_b strp_b crsn_b crsp_b
++ smpn smpp strn_c strp_c crsn_c crsp_c smpn smpp strn_d strp_d crsn_d crsp_d
++ smpn smpp strn_e strp_e crsn_e crsp_e tqp tqn khuphase_dac
 xcomp vdd 0 tqp tqn strobe cmp_en vbp out khuphase_comp
 
 * the other DAC and the step-1 comparators load the held pairs

@@ -50,14 +50,13 @@ rx2 x2_src x2 1k
 rx3 x3_src x3 1k
 rx4 x4_src x4 1k
 
-xdrive vdd vss rst smp x4 x3 x2 x1 x0 rstg
-+ smpn_a smpp_a strn_a strp_a crsn_a crsp_a smpn_b smpp_b strn_b strp_b crsn_b crsp_b
-+ smpn_c smpp_c strn_c strp_c crsn_c crsp_c smpn_d smpp_d strn_d strp_d crsn_d crsp_d
-+ smpn_e smpp_e strn_e strp_e crsn_e crsp_e khuphase_dac_drive
+xdrive vdd vss rst smp x4 x3 x2 x1 x0 rstg smpn smpp
++ strn_a strp_a crsn_a crsp_a strn_b strp_b crsn_b crsp_b strn_c strp_c crsn_c crsp_c
++ strn_d strp_d crsn_d crsp_d strn_e strp_e crsn_e crsp_e khuphase_dac_drive
 xdut vdd vss sp sn rp rn vcm rstg
-+ smpn_a smpp_a strn_a strp_a crsn_a crsp_a smpn_b smpp_b strn_b strp_b crsn_b crsp_b
-+ smpn_c smpp_c strn_c strp_c crsn_c crsp_c smpn_d smpp_d strn_d strp_d crsn_d crsp_d
-+ smpn_e smpp_e strn_e strp_e crsn_e crsp_e topp topn khuphase_dac
++ smpn smpp strn_a strp_a crsn_a crsp_a smpn smpp strn_b strp_b crsn_b crsp_b
++ smpn smpp strn_c strp_c crsn_c crsp_c smpn smpp strn_d strp_d crsn_d crsp_d
++ smpn smpp strn_e strp_e crsn_e crsp_e topp topn khuphase_dac
 
 * comparator input stand-in and its wiring
 xcinp topp vss sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
@@ -66,11 +65,10 @@ cwirep topp 0 5f
 cwiren topn 0 5f
 
 .save v(topp) v(topn) i(vsup)
-.save v(smpn_a) v(smpp_a) v(strn_a) v(strp_a) v(crsn_a) v(crsp_a)
-.save v(smpn_b) v(smpp_b) v(strn_b) v(strp_b) v(crsn_b) v(crsp_b)
-.save v(smpn_c) v(smpp_c) v(strn_c) v(strp_c) v(crsn_c) v(crsp_c)
-.save v(smpn_d) v(smpp_d) v(strn_d) v(strp_d) v(crsn_d) v(crsp_d)
-.save v(smpn_e) v(smpp_e) v(strn_e) v(strp_e) v(crsn_e) v(crsp_e)
+.save v(smpn) v(smpp)
+.save v(strn_a) v(strp_a) v(crsn_a) v(crsp_a) v(strn_b) v(strp_b) v(crsn_b) v(crsp_b)
+.save v(strn_c) v(strp_c) v(crsn_c) v(crsp_c) v(strn_d) v(strp_d) v(crsn_d) v(crsp_d)
+.save v(strn_e) v(strp_e) v(crsn_e) v(crsp_e)
 
 .options klu
 
@@ -93,7 +91,7 @@ let expected[3] = 9
 let expected[4] = 9
 let group = 0
 foreach g a b c d e
-  let son = (v(smpn_$g) gt 0.3) or (v(smpp_$g) lt pon)
+  let son = (v(smpn) gt 0.3) or (v(smpp) lt pon)
   let ton = (v(strn_$g) gt 0.3) or (v(strp_$g) lt pon)
   let con = (v(crsn_$g) gt 0.3) or (v(crsp_$g) lt pon)
   let both = son * ton + son * con + ton * con

@@ -1,10 +1,10 @@
 source [file join [file dirname [info script]] common.tcl]
 
 # device cells; nfet gate contacts on top and pfet ones below, so that a column's gates meet
-foreach {w l} {0.42 0.15 0.84 0.15 1.26 0.15 0.42 1} {
+foreach {w l} {0.42 0.15 0.84 0.15 1.26 0.15 0.42 4 0.42 5} {
     set fet(n$w/$l) [device nfet_01v8 w $w l $l guard 0 topc 1 botc 0]
 }
-foreach {w l} {0.84 0.25 1.26 0.25 1.68 0.25 0.42 1} {
+foreach {w l} {0.84 0.25 1.26 0.25 1.68 0.25 0.84 4 0.84 5} {
     set fet(p$w/$l) [device pfet_01v8 w $w l $l guard 0 topc 0 botc 1]
 }
 
@@ -71,6 +71,62 @@ proc landing {x y} {
 }
 proc track {y xa xb} {span m3 [expr {$xa - 0.19}] [expr {$y - 0.17}] [expr {$xb + 0.19}] [expr {$y + 0.17}]}
 
+# an inverter drawn with its drain west, input pad east and output pad west
+proc westinv {x wn ln wp lp} {
+    column $x $wn $ln $wp $lp
+    strap $x $lp -1
+    vss $x $ln 1 $wn
+    vdd $x $lp 1 $wp
+    pinpad $x $lp -1 0
+    return [list [pinx $x $lp -1] [outpad $x $lp -1]]
+}
+
+# nand of parallel pfets and an nfet stack bridged along the bottom, drains and output west
+proc nand {x0 n wn} {
+    global ypb ynt
+    for {set i 0} {$i < $n} {incr i} {
+        set x [expr {$x0 + 1.3 * $i}]
+        column $x $wn 0.15 0.84 0.25
+        lappend pins [pinpad $x 0.25 -1]
+        vdd $x 0.25 1 0.84
+        set xs [strip $x 0.25 -1]
+        rect locali [expr {$xs - 0.085}] [expr {$ypb + 0.79}] [expr {$xs + 0.085}] [expr {$ypb + 1.2}]
+        if {$i > 0} {bridge [expr {$x - 1.3}] $x 0.15 [expr {$ynt - $wn}] [expr {$ynt - $wn + 0.3}]}
+    }
+    rect locali [expr {[strip $x0 0.25 -1] - 0.085}] [expr {$ypb + 1.03}] [expr {[strip $x 0.25 -1] + 0.085}] [expr {$ypb + 1.2}]
+    vss $x 0.15 1 $wn
+    strap $x0 0.25 -1
+    return [concat $pins [outpad $x0 0.25 -1]]
+}
+
+# nor of a pfet stack bridged along its top and parallel nfets joined by a li bar, output east
+proc nor {x0 n wp} {
+    global ypb ynt
+    for {set i 0} {$i < $n} {incr i} {
+        set x [expr {$x0 + 1.3 * $i}]
+        column $x 0.42 0.15 $wp 0.25
+        vss $x 0.15 -1 0.42
+        lappend pins [pinpad $x 0.25 1]
+        set xs [strip $x 0.15 1]
+        rect locali [expr {$xs - 0.085}] 1.05 [expr {$xs + 0.085}] [expr {$ynt - 0.37}]
+        if {$i > 0} {bridge [expr {$x - 1.3}] $x 0.25 [expr {$ypb + $wp - 0.3}] [expr {$ypb + $wp}]}
+    }
+    rect locali [expr {[strip $x0 0.15 1] - 0.085}] 1.05 [expr {[strip $x 0.15 1] + 0.085}] 1.22
+    vdd $x0 0.25 -1 $wp
+    strap $x 0.25 1
+    return [concat $pins [outpad $x 0.25 1]]
+}
+
+# wires of one net: m2 stubs from the pads up or down to an m3 track
+proc net {y xs} {
+    foreach x $xs {
+        stub $x $::yg $y
+        landing $x $y
+    }
+    set xs [lsort -real $xs]
+    track $y [lindex $xs 0] [lindex $xs end]
+}
+
 # inverter
 load khuphase_dac_inv
 column 0 0.42 0.15 0.84 0.25
@@ -80,119 +136,93 @@ strap 0 0.25 1
 set port(inv,A) [pinpad 0 0.25 1]
 set port(inv,Y) [outpad 0 0.25 1]
 
-# nor3: pfet stack bridged along its top, nfet drains joined by a li bar below the diffusion
+load khuphase_dac_nand3
+lassign [nand 0 3 1.26] port(nand3,A) port(nand3,B) port(nand3,C) port(nand3,Y)
+
 load khuphase_dac_nor3
-foreach name {A B C} x {0 1.3 2.6} {
-    column $x 0.42 0.15 1.26 0.25
-    vss $x 0.15 -1 0.42
-    set port(nor3,$name) [pinpad $x 0.25 1]
-    set xs [strip $x 0.15 1]
-    rect locali [expr {$xs - 0.085}] 1.05 [expr {$xs + 0.085}] [expr {$ynt - 0.37}]
-}
-rect locali [expr {[strip 0 0.15 1] - 0.085}] 1.05 [expr {[strip 2.6 0.15 1] + 0.085}] 1.22
-vdd 0 0.25 -1 1.26
-bridge 0 1.3 0.25 [expr {$ypb + 0.96}] [expr {$ypb + 1.26}]
-bridge 1.3 2.6 0.25 [expr {$ypb + 0.96}] [expr {$ypb + 1.26}]
-strap 2.6 0.25 1
-set port(nor3,Y) [outpad 2.6 0.25 1]
+lassign [nor 0 3 1.26] port(nor3,A) port(nor3,B) port(nor3,C) port(nor3,Y)
 
-# phase, drawn with drains west so that N leaves west of P: delay inverter, inverter, then
-# the nand's REQ, OFFA and OFFB columns, its nfet stack bridged along the bottom
-load khuphase_dac_phase
-column 0 0.42 1 0.42 1
-column 1.5 0.42 0.15 0.84 0.25
-foreach x {2.8 4.1 5.4} {column $x 1.26 0.15 0.84 0.25}
-strap 0 1 -1
-strap 1.5 0.25 -1
-strap 2.8 0.25 -1
-vss 0 1 1 0.42
-vss 1.5 0.15 1 0.42
-set port(phase,OFF) [outpad 0 1 -1]
-set port(phase,N) [outpad 1.5 0.25 -1]
-set port(phase,P) [outpad 2.8 0.25 -1]
-link [pinpad 0 1 -1 0] $port(phase,N)
-link [pinpad 1.5 0.25 -1 0] $port(phase,P)
-vdd 0 1 1 0.42
-vdd 1.5 0.25 1 0.84
-foreach name {REQ OFFA OFFB} x {2.8 4.1 5.4} {
-    set port(phase,$name) [pinpad $x 0.25 -1]
-    vdd $x 0.25 1 0.84
-    set xs [strip $x 0.25 -1]
-    rect locali [expr {$xs - 0.085}] [expr {$ypb + 0.79}] [expr {$xs + 0.085}] [expr {$ypb + 1.2}]
-}
-rect locali [expr {[strip 2.8 0.25 -1] - 0.085}] [expr {$ypb + 1.03}] [expr {[strip 5.4 0.25 -1] + 0.085}] [expr {$ypb + 1.2}]
-bridge 2.8 4.1 0.15 [expr {$ynt - 1.26}] [expr {$ynt - 0.96}]
-bridge 4.1 5.4 0.15 [expr {$ynt - 1.26}] [expr {$ynt - 0.96}]
-vss 5.4 0.15 1 1.26
-
-# steer slice: m2 stubs from the gate and drain pads to m3 tracks; SMPT's track runs the whole row
-# Columns sit 1.3 apart. A 1 um delay column needs 1.5 to its inverter and 1.65 to 1.75 to a
-# neighbour whose pads face its own.
+# steer slice: delay inverter, input inverter, STRN inverter, nand3, nor3, CRSP driver
+# A 4 um column needs 3.1 to its neighbour, and columns whose output pads face need 1.65.
+set ytrack(hold) 5.35
+set ytrack(holdb) 4.65
+set ytrack(fast) 3.95
+set ytrack(slow) 3.25
 load khuphase_dac_steer
-foreach {inst kind x} {x1 inv 0 x2 inv 1.3 x3 nor3 2.6 x4 nor3 6.5 x5 phase 10.85 x6 phase 17.9 x7 phase 24.95} {
-    place khuphase_dac_$kind $x 0
-    set at($inst) [list $kind $x]
+lassign [westinv 2.6 0.42 4 0.84 4] xdin xdout
+place khuphase_dac_inv 5.7 0
+link $xdin [expr {5.7 + $port(inv,A)}]
+lassign [westinv 7.35 0.42 0.15 0.84 0.25] xnin xstrn
+place khuphase_dac_nand3 8.65 0
+link $xnin [expr {8.65 + $port(nand3,Y)}]
+place khuphase_dac_nor3 12.9 0
+column 16.8 0.84 0.15 1.68 0.25
+vss 16.8 0.15 -1 0.84
+vdd 16.8 0.25 -1 1.68
+strap 16.8 0.25 1
+link [expr {12.9 + $port(nor3,Y)}] [pinpad 16.8 0.25 1 0]
+set steer(X) [expr {5.7 + $port(inv,A)}]
+set steer(HOLDB) [expr {8.65 + $port(nand3,A)}]
+set steer(HOLD) [expr {12.9 + $port(nor3,A)}]
+set steer(STRN) $xstrn
+set steer(STRP) [expr {8.65 + $port(nand3,Y)}]
+set steer(CRSN) [expr {12.9 + $port(nor3,Y)}]
+set steer(CRSP) [outpad 16.8 0.25 1]
+net $ytrack(fast) [list [expr {5.7 + $port(inv,Y)}] [expr {8.65 + $port(nand3,B)}] [expr {12.9 + $port(nor3,B)}]]
+net $ytrack(slow) [list $xdout [expr {8.65 + $port(nand3,C)}] [expr {12.9 + $port(nor3,C)}]]
+foreach name {HOLDB HOLD} y [list $ytrack(holdb) $ytrack(hold)] {
+    stub $steer($name) $yg $y
+    landing $steer($name) $y
 }
-proc at {inst name} {
-    lassign $::at($inst) kind x
-    expr {$x + $::port($kind,$name)}
-}
-link [at x1 Y] [at x2 A]
-set ysmpt 5.35
-foreach {y ends} [list \
-    $ysmpt {x3 A x4 A x5 REQ} \
-    4.65 {x4 Y x3 C x7 REQ} \
-    3.95 {x3 Y x4 C x6 REQ} \
-    3.25 {x1 Y x3 B} \
-    3.25 {x5 OFF x6 OFFA x7 OFFA} \
-    1.85 {x2 Y x4 B} \
-    1.85 {x6 OFF x5 OFFA x7 OFFB} \
-    1.15 {x7 OFF x5 OFFB x6 OFFB}] {
-    set xs {}
-    foreach {inst name} $ends {
-        set x [at $inst $name]
-        stub $x $yg $y
-        landing $x $y
-        lappend xs $x
-    }
-    set xs [lsort -real $xs]
-    if {$y != $ysmpt} {track $y [lindex $xs 0] [lindex $xs end]}
-}
-set outputs {SMPN x5 N SMPP x5 P STRN x6 N STRP x6 P CRSN x7 N CRSP x7 P}
-foreach {pin inst name} $outputs {stub [at $inst $name] $yg $ynorth}
+foreach name {STRN STRP CRSN CRSP} {stub $steer($name) $yg $ynorth}
 
-# the row: reset and sample inverters with their drivers, then an input inverter and a slice per group
+# the row: reset driver, sample delay and gates, then a slice per group
 load khuphase_dac_drive
 place khuphase_dac_inv 0 0
-place khuphase_dac_inv 2.6 0
 column 1.3 0.42 0.15 0.84 0.25
-column 3.9 0.84 0.15 1.68 0.25
-foreach x {1.3 3.9} wn {0.42 0.84} wp {0.84 1.68} {
-    vss $x 0.15 -1 $wn
-    vdd $x 0.25 -1 $wp
-    strap $x 0.25 1
-    link [expr {$x - 1.3 + $port(inv,Y)}] [pinpad $x 0.25 1 0]
-}
+vss 1.3 0.15 -1 0.42
+vdd 1.3 0.25 -1 0.84
+strap 1.3 0.25 1
+link $port(inv,Y) [pinpad 1.3 0.25 1 0]
 set xrstg [outpad 1.3 0.25 1]
-set xsmpt [outpad 3.9 0.25 1]
-stub $xrstg $yg $ynorth
-stub $xsmpt $yg $ysmpt
-landing $xsmpt $ysmpt
-set inputs [list RST $port(inv,A) SMP [expr {2.6 + $port(inv,A)}]]
-set pitch 32.95
+lassign [westinv 5.2 0.42 5 0.84 5] xsdin xsmpdb
+place khuphase_dac_inv 8.8 0
+link $xsdin [expr {8.8 + $port(inv,A)}]
+lassign [westinv 10.45 0.84 0.15 1.68 0.25] xholdin xholdb
+lassign [nand 11.75 2 0.84] xhold1 xhold2 xhold
+link $xholdin $xhold
+lassign [nor 14.7 2 1.68] xsmpn1 xsmpn2 xsmpn
+column 17.3 0.84 0.15 1.68 0.25
+vss 17.3 0.15 -1 0.84
+vdd 17.3 0.25 -1 1.68
+strap 17.3 0.25 1
+link $xsmpn [pinpad 17.3 0.25 1 0]
+set xsmpp [outpad 17.3 0.25 1]
+net $ytrack(fast) [list [expr {8.8 + $port(inv,Y)}] $xhold1 $xsmpn1]
+net $ytrack(slow) [list $xsmpdb $xhold2 $xsmpn2]
+set inputs [list RST $port(inv,A) SMP [expr {8.8 + $port(inv,A)}]]
+set north [list RSTG $xrstg SMPN $xsmpn SMPP $xsmpp]
+set hold [list $xhold]
+set holdb [list $xholdb]
+set pitch 17.8
 foreach group {A B C D E} bit {0 1 2 3 4} {
-    set xg [expr {5.2 + $pitch * $bit}]
-    place khuphase_dac_inv $xg 0
-    place khuphase_dac_steer [expr {$xg + 1.3}] 0
-    link [expr {$xg + $port(inv,Y)}] [expr {$xg + 1.3 + [at x1 A]}]
-    lappend inputs X$bit [expr {$xg + $port(inv,A)}]
-    foreach {pin inst name} $outputs {lappend north ${pin}_$group [expr {$xg + 1.3 + [at $inst $name]}]}
+    set xs [expr {18.3 + $pitch * $bit}]
+    place khuphase_dac_steer $xs 0
+    lappend inputs X$bit [expr {$xs + $steer(X)}]
+    lappend hold [expr {$xs + $steer(HOLD)}]
+    lappend holdb [expr {$xs + $steer(HOLDB)}]
+    foreach name {STRN STRP CRSN CRSP} {lappend north ${name}_$group [expr {$xs + $steer($name)}]}
 }
-track $ysmpt $xsmpt [expr {$xg + 1.3 + [at x5 REQ]}]
+stub $xhold $yg $ytrack(hold)
+landing $xhold $ytrack(hold)
+stub $xholdb $yg $ytrack(holdb)
+landing $xholdb $ytrack(holdb)
+track $ytrack(hold) [lindex [lsort -real $hold] 0] [lindex [lsort -real $hold] end]
+track $ytrack(holdb) [lindex [lsort -real $holdb] 0] [lindex [lsort -real $holdb] end]
 
 # rails with continuous taps, and the n-well strip
 set west -1.0
-set east [expr {$xg + 1.3 + [at x7 OFFB] + 0.7}]
+set east [expr {$xs + $steer(CRSP) + 0.7}]
 foreach y [list 0 $yvdd] diff {psubdiff nsubdiff} cont {psc nsc} {
     rect m1 $west [expr {$y - 0.24}] $east [expr {$y + 0.24}]
     rect locali [expr {$west + 0.2}] [expr {$y - 0.17}] [expr {$east - 0.2}] [expr {$y + 0.17}]
@@ -204,7 +234,7 @@ foreach y [list 0 $yvdd] diff {psubdiff nsubdiff} cont {psc nsc} {
 }
 rect nwell $west [expr {$ypb - 0.5}] $east [expr {$yvdd + 0.45}]
 
-# ports: inputs south, outputs north in the order of the array's gate pins
+# ports: inputs south, outputs north
 pin VSS m1 $west -0.24 [expr {$west + 0.4}] 0.24
 pin VDD m1 $west [expr {$yvdd - 0.24}] [expr {$west + 0.4}] [expr {$yvdd + 0.24}]
 foreach {name x} $inputs {
@@ -212,7 +242,8 @@ foreach {name x} $inputs {
     rect m2 [expr {$x - 0.13}] $ysouth [expr {$x + 0.13}] [expr {$ysouth + 0.3}]
     pin $name m2 [expr {$x - 0.13}] $ysouth [expr {$x + 0.13}] [expr {$ysouth + 0.3}]
 }
-foreach {name x} [concat [list RSTG $xrstg] $north] {
+foreach {name x} $north {
+    if {$name in {RSTG SMPN SMPP}} {stub $x $yg $ynorth}
     rect m2 [expr {$x - 0.13}] [expr {$ynorth - 0.3}] [expr {$x + 0.13}] $ynorth
     pin $name m2 [expr {$x - 0.13}] [expr {$ynorth - 0.3}] [expr {$x + 0.13}] $ynorth
 }

@@ -11,23 +11,21 @@ xthi VDD VSS IP IN TRACK TH_EN VBN IHP IHN khuphase_th
 xthq VDD VSS QP QN TRACK TH_EN VBN QHP QHN khuphase_th
 
 * each DAC samples its own channel against the other's held pair
-xdrvi VDD VSS DAC_RST DAC_SMP XI4 XI3 XI2 XI1 XI0 ri
-+ smpn_ai smpp_ai strn_ai strp_ai crsn_ai crsp_ai smpn_bi smpp_bi strn_bi strp_bi crsn_bi crsp_bi
-+ smpn_ci smpp_ci strn_ci strp_ci crsn_ci crsp_ci smpn_di smpp_di strn_di strp_di crsn_di crsp_di
-+ smpn_ei smpp_ei strn_ei strp_ei crsn_ei crsp_ei khuphase_dac_drive
+xdrvi VDD VSS DAC_RST DAC_SMP XI4 XI3 XI2 XI1 XI0 ri smpn_i smpp_i
++ strn_ai strp_ai crsn_ai crsp_ai strn_bi strp_bi crsn_bi crsp_bi strn_ci strp_ci crsn_ci crsp_ci
++ strn_di strp_di crsn_di crsp_di strn_ei strp_ei crsn_ei crsp_ei khuphase_dac_drive
 xdaci VDD VSS IHP IHN QHP QHN VCM ri
-+ smpn_ai smpp_ai strn_ai strp_ai crsn_ai crsp_ai smpn_bi smpp_bi strn_bi strp_bi crsn_bi crsp_bi
-+ smpn_ci smpp_ci strn_ci strp_ci crsn_ci crsp_ci smpn_di smpp_di strn_di strp_di crsn_di crsp_di
-+ smpn_ei smpp_ei strn_ei strp_ei crsn_ei crsp_ei TIP TIN khuphase_dac
++ smpn_i smpp_i strn_ai strp_ai crsn_ai crsp_ai smpn_i smpp_i strn_bi strp_bi crsn_bi crsp_bi
++ smpn_i smpp_i strn_ci strp_ci crsn_ci crsp_ci smpn_i smpp_i strn_di strp_di crsn_di crsp_di
++ smpn_i smpp_i strn_ei strp_ei crsn_ei crsp_ei TIP TIN khuphase_dac
 
-xdrvq VDD VSS DAC_RST DAC_SMP XQ4 XQ3 XQ2 XQ1 XQ0 rq
-+ smpn_aq smpp_aq strn_aq strp_aq crsn_aq crsp_aq smpn_bq smpp_bq strn_bq strp_bq crsn_bq crsp_bq
-+ smpn_cq smpp_cq strn_cq strp_cq crsn_cq crsp_cq smpn_dq smpp_dq strn_dq strp_dq crsn_dq crsp_dq
-+ smpn_eq smpp_eq strn_eq strp_eq crsn_eq crsp_eq khuphase_dac_drive
+xdrvq VDD VSS DAC_RST DAC_SMP XQ4 XQ3 XQ2 XQ1 XQ0 rq smpn_q smpp_q
++ strn_aq strp_aq crsn_aq crsp_aq strn_bq strp_bq crsn_bq crsp_bq strn_cq strp_cq crsn_cq crsp_cq
++ strn_dq strp_dq crsn_dq crsp_dq strn_eq strp_eq crsn_eq crsp_eq khuphase_dac_drive
 xdacq VDD VSS QHP QHN IHP IHN VCM rq
-+ smpn_aq smpp_aq strn_aq strp_aq crsn_aq crsp_aq smpn_bq smpp_bq strn_bq strp_bq crsn_bq crsp_bq
-+ smpn_cq smpp_cq strn_cq strp_cq crsn_cq crsp_cq smpn_dq smpp_dq strn_dq strp_dq crsn_dq crsp_dq
-+ smpn_eq smpp_eq strn_eq strp_eq crsn_eq crsp_eq TQP TQN khuphase_dac
++ smpn_q smpp_q strn_aq strp_aq crsn_aq crsp_aq smpn_q smpp_q strn_bq strp_bq crsn_bq crsp_bq
++ smpn_q smpp_q strn_cq strp_cq crsn_cq crsp_cq smpn_q smpp_q strn_dq strp_dq crsn_dq crsp_dq
++ smpn_q smpp_q strn_eq strp_eq crsn_eq crsp_eq TQP TQN khuphase_dac
 
 * comparators: I>0, Q>0, k*Q>I, k*I>Q
 xci1 VDD VSS IHP IHN STB0 CMP_EN VBP CMP0 khuphase_comp

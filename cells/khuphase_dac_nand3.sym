@@ -17,23 +17,17 @@ T {VDD} -36 -46 0 0 0.15 0.15 {}
 B 5 -62.5 37.5 -57.5 42.5 {name=VSS dir=inout}
 L 4 -60 40 -40 40 {}
 T {VSS} -36 34 0 0 0.15 0.15 {}
-B 5 -62.5 -22.5 -57.5 -17.5 {name=REQ dir=in}
+B 5 -62.5 -22.5 -57.5 -17.5 {name=A dir=in}
 L 4 -60 -20 -40 -20 {}
-T {REQ} -36 -26 0 0 0.15 0.15 {}
-B 5 -62.5 -2.5 -57.5 2.5 {name=OFFA dir=in}
+T {A} -36 -26 0 0 0.15 0.15 {}
+B 5 -62.5 -2.5 -57.5 2.5 {name=B dir=in}
 L 4 -60 0 -40 0 {}
-T {OFFA} -36 -6 0 0 0.15 0.15 {}
-B 5 -62.5 17.5 -57.5 22.5 {name=OFFB dir=in}
+T {B} -36 -6 0 0 0.15 0.15 {}
+B 5 -62.5 17.5 -57.5 22.5 {name=C dir=in}
 L 4 -60 20 -40 20 {}
-T {OFFB} -36 14 0 0 0.15 0.15 {}
-B 5 57.5 -22.5 62.5 -17.5 {name=P dir=out}
-L 4 40 -20 60 -20 {}
-T {P} 36 -26 0 1 0.15 0.15 {}
-B 5 57.5 -2.5 62.5 2.5 {name=N dir=out}
+T {C} -36 14 0 0 0.15 0.15 {}
+B 5 57.5 -2.5 62.5 2.5 {name=Y dir=out}
 L 4 40 0 60 0 {}
-T {N} 36 -6 0 1 0.15 0.15 {}
-B 5 57.5 17.5 62.5 22.5 {name=OFF dir=out}
-L 4 40 20 60 20 {}
-T {OFF} 36 14 0 1 0.15 0.15 {}
+T {Y} 36 -6 0 1 0.15 0.15 {}
 T {@symname} -40 -80 0 0 0.2 0.2 {}
 T {@name} -40 65 0 0 0.2 0.2 {}
