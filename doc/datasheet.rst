@@ -144,27 +144,27 @@ says whether a figure comes from those or from the model.
      - of 32
      - extracted, CI run (decode_0 to decode_3)
    * - Smallest comparator input at a strobe, 32 bin centres, 600 mVpp
-     - 21.66
-     - 22.00
-     - 22.18
+     - 21.64
+     - 22.02
+     - 22.20
      - mV
-     - extracted, CI run (smallest margin_mv of decode_0 to decode_3 at each corner: 22.00 at tt, 22.18 at ss_cold, 21.66 at ff_hot)
+     - extracted, CI run (smallest margin_mv of decode_0 to decode_3 at each corner: 22.02 at tt, 22.20 at ss_cold, 21.64 at ff_hot)
    * - SNDR, 600 mVpp, 62.01 kHz phase tone, worst of ten draws
+     - 30.63
      - 30.65
      - 30.67
-     - 30.69
      - dB
      - model, CI run
    * - SNDR departure from 600 mVpp, 300 to 900 mVpp
-     - 0.79
-     - 0.80
-     - 0.80
+     - 0.95
+     - 0.95
+     - 1.01
      - dB
      - model, CI run
    * - SNDR departure from 600 mVpp, 200 to 900 mVpp
-     - 1.45
-     - 1.48
-     - 1.53
+     - 1.79
+     - 1.79
+     - 1.95
      - dB
      - model, CI run
    * - ERBW
@@ -187,14 +187,14 @@ says whether a figure comes from those or from the model.
      - model, CI run
    * - In-octant thresholds (ideal 11.31, 21.80, 34.99)
      -
-     - 11.26, 21.82, 35.01
+     - 11.22, 21.78, 34.95
      -
      - deg
      - extracted, CI run (agreement)
    * - Model against transistors, thresholds
-     - 0.000
-     - 0.063
-     - 0.063
+     - 0.055
+     - 0.154
+     - 0.154
      - deg
      - model and extracted, CI run
    * - Comparator offset, sigma of 30 samples
@@ -204,31 +204,31 @@ says whether a figure comes from those or from the model.
      - mV
      - extracted, CI run (3.43 on the schematic, CI run of fd0941a)
    * - Comparator systematic offset, bisected, no mismatch
-     - 0.024
+     - 0.029
      - 0.034
      - 0.044
      - mV
      - extracted, CI run (comp_systematic)
    * - Comparator input-referred noise
-     - 0.221
-     - 0.252
-     - 0.277
+     - 0.380
+     - 0.440
+     - 0.493
      - mVrms
-     - extracted, .noise estimate, CI run
+     - extracted, .noise estimate referred to the comparator's input, CI run
    * - Held-pair offset, 600 mVpp, no mismatch
-     - 0.006
-     - 0.006
-     - 0.008
+     - 0.001
+     - 0.001
+     - 0.017
      - mV
-     - extracted, CI run (th_pair_offset)
-   * - Held-pair offset, largest of ten mismatch samples
-     - 2.84
-     - 2.90
-     - 3.01
+     - extracted with diffusion stress, CI run (th_pair_offset, the max at ff_hot_lowv)
+   * - Held-pair offset, largest of five mismatch samples
+     - 2.43
+     - 2.56
+     - 2.91
      - mV
-     - extracted, CI run (model bench, th_lag)
+     - extracted, CI run (model bench, five th_lag samples)
    * - Track-mode lag of the held path
-     - 6.98
+     - 6.95
      - 8.07
      - 9.18
      - ns
@@ -240,38 +240,38 @@ says whether a figure comes from those or from the model.
      -
      - extracted, CI run (model bench)
    * - Break-before-make gap, smallest
-     - 0.70
-     - 1.05
-     - 1.85
+     - 1.10
+     - 1.25
+     - 1.25
      - ns
      - extracted, CI run (bbm_gap)
    * - Analog power, converting
      -
-     - 46.28
+     - 53.98
      -
      - uW
      - extracted, CI run (power)
    * - of which bias cell and IBIAS pin
      -
-     - 6.14
+     - 6.16
      -
      - uW
      - extracted, CI run (power)
    * - of which track-and-holds
      -
-     - 28.31
+     - 35.95
      -
      - uW
      - extracted, CI run (power)
    * - of which comparators
      -
-     - 6.52
+     - 9.16
      -
      - uW
      - extracted, CI run (power)
    * - of which DACs and drives
      -
-     - 5.30
+     - 2.71
      -
      - uW
      - extracted, CI run (power)
@@ -286,7 +286,7 @@ says whether a figure comes from those or from the model.
      - 8.3
      - 645
      - nA
-     - extracted, R18 (pd_current); the max is ff_hot
+     - extracted, R18 (pd_current) on the cells before the stress redraws, not run since; the max is ff_hot
    * - Conversions right after PD falls
      - 2
      - 2
@@ -294,7 +294,7 @@ says whether a figure comes from those or from the model.
      - first two
      - extracted, CI run (startup)
 
-The CI run is that of 2026-12-23 on a clean clone of commit 0223002, whose figures equal those of the CI run of commit 3a04205. The recorded runs are described
+The CI run is that of 2026-12-23 on a clean clone of commit 82f059f, whose netlists carry the drawn diffusion stress of every finger. The recorded runs are described
 in the recorded runs document. Comparator noise is an estimate from .noise, because ngspice has no
 periodic noise analysis. With the precharge switch open, the latch-node noise is referred to the
 input at each frequency and integrated up to the preamplifier's noise bandwidth gm/(4C), so the
@@ -302,40 +302,42 @@ gain's roll-off below that bandwidth is counted. The power split comes from the 
 bench, which meters each block's supply in a copy of the core, and its four shares add up to the
 total.
 
-The model takes the held gain and coupling, alpha, the DAC ratios, the top-plate offset and the
-comparators' systematic offset, offset sigma and noise from block simulations at the corner of the
-run. Draw n of the model takes each channel's held offset, gain and track-mode lag from fixed-seed
-mismatch sample n of the held path. Each channel is held as the input was its own lag before the
-sampling edge, so the difference between the I and Q lags acts on every tone (up to 0.56 ns at tt
-and 0.69 ns at ss_cold among the ten samples). A lag or an amplitude loss common to I and Q moves no
-phase, so the ERBW rests on that difference alone. It moves the SNDR at 449.7 kHz by under 0.03 dB
-from its value at 62 kHz, so the ERBW stands at the end of the sweep, the highest coherent tone
-below 500 kHz. The model takes the held reference at the first strobe for all three steps and
-leaves out the follower's settling after the R6 step, which is under 0.19 mV at every corner (CI
-run, th_settle_900mvpp and th_settle_900mvpp_lowv).
+The model takes the held gain and coupling, each held channel's nominal offset, alpha, the DAC
+ratios, the top-plate offset and the comparators' systematic offset, offset sigma and noise from
+block simulations at the corner of the run. The held offset stays an offset, apart from the gain, so
+an offset common to I and Q moves the model's thresholds as it moves the transistors'. Draws n and
+n + 5 of the ten take each channel's held offset, gain and track-mode lag from fixed-seed mismatch
+sample n of five of the held path, and each draw its own comparator offsets. Each channel is held as
+the input was its own lag before the sampling edge, so the difference between the I and Q lags acts
+on every tone (up to 0.07 ns at tt and 0.39 ns at ss_cold among the five samples). A lag or an
+amplitude loss common to I and Q moves no phase, so the ERBW rests on that difference alone. The SNDR
+at 449.7 kHz is within 0.03 dB of its value at 62 kHz on draws 1 to 5, so the ERBW stands at the end
+of the sweep, the highest coherent tone below 500 kHz. The model takes the held reference at the
+first strobe for all three steps and leaves out the follower's settling after the R6 step, which is
+under 0.22 mV at every corner (CI run, th_settle_900mvpp and th_settle_900mvpp_lowv).
 
 Curves
 ------
 
-Codes against input phase, slow ramp at 600 mVpp (model at tt, ``make plots`` on commit 0223002):
+Codes against input phase, slow ramp at 600 mVpp (model at tt, ``make plots`` on commit 82f059f):
 
 .. image:: plot_codes.png
 
-Spectrum of the phase at 600 mVpp, 62.01 kHz tone, 2048 points, first offset draw (model at tt, ``make plots`` on commit 0223002):
+Spectrum of the phase at 600 mVpp, 62.01 kHz tone, 2048 points, first offset draw (model at tt, ``make plots`` on commit 82f059f):
 
 .. image:: plot_spectrum.png
 
-SNDR against input amplitude, 62.01 kHz tone (model, ``make plots`` on commit 0223002):
+SNDR against input amplitude, 62.01 kHz tone (model, ``make plots`` on commit 82f059f):
 
 .. image:: plot_sndr_amplitude.png
 
-SNDR against phase tone frequency, 600 mVpp (model, ``make plots`` on commit 0223002):
+SNDR against phase tone frequency, 600 mVpp (model, ``make plots`` on commit 82f059f):
 
 .. image:: plot_sndr_frequency.png
 
 Layouts, each from one Magic script in ``layout/``: the DAC array (76.2 um by 77.7 um), the
-comparator (46.1 um by 26.2 um), the track-and-hold (59.0 um by 58.6 um), the bias cell (85.9 um by
-26.0 um) and the DAC drive (170.7 um by 6.6 um):
+comparator (46.1 um by 26.2 um), the track-and-hold (59.0 um by 58.6 um), the bias cell (87.8 um by
+26.0 um) and the DAC drive (108.4 um by 6.6 um):
 
 .. image:: khuphase_dac_layout.png
 

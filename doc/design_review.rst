@@ -215,8 +215,9 @@ rows below give each finding with the run or test that covers it.
      - tb/khuphase_logic_tb.sv checks each code against the algorithm's own edges (atan 0.2, 0.4
        and 0.7, mirrored in odd octants, with the measured ratios) and skips a band that the
        model's drawn offsets and noise give in phase at that conversion's amplitude.
-     - The logic row in CI: 1280 conversions checked, 326 in a band, no failure (the band at 0.6 of
-       its width already gives failures). The fault ctrl_odd_octant_sign gives 303 failures.
+     - The logic rows in the CI run of 82f059f: 1422 conversions checked, 1183 in a band, no
+       failure, on the design's ratios with offsets drawn at 5 mV (E5). The fault
+       ctrl_odd_octant_sign gives 319 failures.
    * - L3
      - With only the systematic comparator offset the model cannot show the error growth at low
        amplitude, and no offset slip could move a model figure.

@@ -1216,3 +1216,82 @@ tail redrawn) the transistors gave 11.272, 21.737 and 34.967 degrees and the mod
 and 35.054 degrees, a largest difference of 0.127 degree, in 123 CPU s for the bench, where five
 halvings took 179 CPU s on commit da1d1f1 (transistors and model both at 11.372, 21.864 and 35.054
 degrees).
+
+R21 CI CPU against the CI of ec76de3, and the drive at the crossings
+---------------------------------------------------------------------
+
+Both CI runs were made on clean clones with an empty HOME on the 8-core build machine on 2026-12-23,
+with nothing else running for the second; during the first a single layout build ran beside it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Configuration
+     - ec76de3, CPU s
+     - 82f059f, CPU s
+   * - khuphase_bias
+     - 15.0
+     - 16.7
+   * - khuphase_comp
+     - 217.9
+     - 195.1
+   * - khuphase_dac
+     - 65.5
+     - 77.2
+   * - khuphase_dac_drive
+     - 97.1
+     - 69.8
+   * - khuphase_th
+     - 21.7
+     - 215.1
+   * - khuphase
+     - 4686.9
+     - 3315.3
+   * - all
+     - 5104.3
+     - 3889.1 (76 %)
+   * - CI in all, wall s
+     - 762
+     - 681
+
+Every row, corner and fault of the stress work is counted in the second column: comp_tail_ratio,
+the fourth corner of the track-and-hold's configuration with the settling and sampling rows moved
+there, sndr_typical with its bench model_nominal, and the DAC group miscount's rerun against it. The
+cuts, each measured on its own at tt on one core:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Before, CPU s
+     - After, CPU s
+   * - reltol 2e-3 in convert, decode and wake (R20)
+     - 73.1 (convert)
+     - 57.6
+   * - leaner DAC drive, 120 MOS devices in place of 248, convert at tt
+     - 66.3
+     - 58.6
+   * - model bench: five held-path and five comparator samples a corner in place of ten each, and
+       the tone sweep on draws 1 to 5
+     - 298 (on 003470c, machine shared)
+     - 177
+   * - agreement: window ends give the transistor threshold, two trials confirm it (R20)
+     - 179 (five halvings)
+     - 123
+   * - comp_trip: decision two cycles after the prior one (R20)
+     - 29.9
+     - 24.0
+
+Tried and not kept: a 1 ns largest step in comp_offset, which saves two thirds of its time but moves
+five of the 30 samples' offsets by one 0.833 mV step of its grid; a comp_trip window of 1 mV in place
+of 10 mV, which saves 8 % but moves the trip points from both sides by up to 58 uV. What remains is
+mostly what the locked rows need: 31 whole-converter runs and the power run (about 1,740 s), the
+model at three corners (about 530 s), the 30-sample comparator offset run (about 270 s), the routed
+flow (about 200 s) and the agreement bench (about 370 s), about 90 % of the converter's sign-off.
+Below 65 % of ec76de3 the converter's sign-off would have to lose about 570 CPU s more.
+
+The drive's dac_drive bench at the crossing corners of ``make crossings`` (``signoff sim`` on the
+generated configuration, commit 82f059f's drive) gave a smallest gap of 1.1 ns at ss_cold_nominal_rc
+and ss_cold_low_rc, 1.55 ns at ff_hot_lowv and ff_lowv_high_rc and 1.15 ns at ff_hot_high_rc. At tt
+the gap is 1.65 ns where a cross bit rises, 3.8 ns where it falls, 5.85 ns where SMP falls at R5 and
+1.25 ns where it rises, and at ss_cold 1.7, 6.6, 10.7 and 1.1 ns.
