@@ -1220,8 +1220,12 @@ degrees).
 R21 CI CPU against the CI of ec76de3, and the drive at the crossings
 ---------------------------------------------------------------------
 
-Both CI runs were made on clean clones with an empty HOME on the 8-core build machine on 2026-12-23,
-with nothing else running for the second; during the first a single layout build ran beside it.
+The CI runs were made on clean clones with an empty HOME on the 8-core build machine on 2026-12-23:
+ec76de3 first (a single layout build ran beside it), 82f059f, 4317c46 (documents only, the same
+figures) and ec76de3 again, the last three with nothing else running. The table gives the first two.
+The other two took 4373.1 CPU s (4317c46: khuphase 3713.8) and 5708.1 CPU s (ec76de3: khuphase
+5241.0), so the same code varies by about 12 % from run to run, and the design takes 76 % and 77 % of
+ec76de3's CPU in the two pairs nearest in time.
 
 .. list-table::
    :header-rows: 1

@@ -96,7 +96,7 @@ The model (`model/khuphase_analog.sv`) is real-number SystemVerilog of the held 
 
 Every block's shortest bench also ran at five corners where the supply, temperature and passive ranges cross, on the schematic cells (`make crossings`, recorded runs R7 and R8) and again on the extracted cells (recorded run R18).
 
-The planted faults are comparator latch loads with W and L swapped in the schematic and the layout alike (a trip point moved alike in every sample, caught by comp_systematic), a latch link drawn off its mirror image (caught by comp_systematic), a DAC unit wired to the wrong group in the layout script (refused by `make layout`, whose extraction runs the LVS match), a DAC group miscounted in the schematic and the layout alike (caught by dac_thresholds on the DAC alone and by sndr_typical on the model), a swapped sign in the odd-octant code of the control (caught by the logic bench) and a register of the control without its reset (caught by the reset test).
+The planted faults are comparator latch loads with W and L swapped in the schematic and the layout alike (a trip point moved alike in every sample, caught by comp_systematic), a latch link drawn off its mirror image (caught by comp_systematic), a DAC unit wired to the wrong group in the layout script (refused by `make layout`, whose extraction runs the LVS match), a DAC group miscounted in the schematic and the layout alike (caught by dac_thresholds on the DAC alone, 4.76 degrees, and by sndr_typical on the model, 29.90 dB against 30.98), a swapped sign in the odd-octant code of the control (caught by the logic bench) and a register of the control without its reset (caught by the reset test).
 
 The logic bench (`benches/logic.tcl`) runs the control around the model with the design's own ratios (k = 0.2, 0.4, 0.7 and 1 of each sign, alpha 0.85, held gain 0.9), comparator offsets drawn at the specification's 5 mV sigma and noise at its 1.0 mVrms. It skips a conversion whose phase lies within a comparator's drawn offset plus six sigma of noise of an edge, and runs 2,600 conversions between PD pulses so that more than 1,000 are checked. No bench reads a committed parameter file.
 
@@ -112,7 +112,7 @@ The logic bench (`benches/logic.tcl`) runs the control around the model with the
 | khuphase | 480.2 | 3315.3 |
 | all | | 3889.1 |
 
-These are the sign-off runs of the CI run above. The CI of commit ec76de3, run on a clean clone on the same machine in the same session, took 5104.3 CPU s over its configurations (recorded run R21), so the sign-off now takes 76 % of it, every new row, corner and fault counted, against the aim of 65 % (pending list). CI took 681 s in all on 8 cores here. Hosts differ about three times in speed a core: the CI of ec76de3 took 4,508 CPU s on the host where it was submitted and 14,110 CPU s on another. On 2 cores of a host like this one, or like the faster one, CI needs about 35 minutes; on 2 cores of the slower kind about 90 minutes (3,889 x 14,110 / 5,104 CPU s over two cores, with the build and tests), inside CI's 2-hour limit but with no room for the 6-bit variant. 4 cores of the slower kind need about 45 minutes.
+These are the sign-off runs of the CI run above. The CI of commit ec76de3, run on a clean clone on the same machine in the same session, took 5104.3 CPU s over its configurations before it and 5708.1 CPU s after it, and a second CI run of this design (commit 4317c46, documents only changed) took 4373.1 CPU s between the two, with the same figures. Paired in time, the sign-off takes 76 % and 77 % of ec76de3's, every new row, corner and fault counted, against the aim of 65 % (recorded run R21, pending list). The same code varies by about 12 % in CPU seconds from run to run on this machine. CI took 681 and 784 s in all on 8 cores here. Hosts differ about three times in speed a core: the CI of ec76de3 took 4,508 CPU s on the host where it was submitted and 14,110 CPU s on another. On 2 cores of a host like this one, or like the faster one, CI needs about 35 to 40 minutes; on 2 cores of the slower kind about 90 minutes (3,889 x 14,110 / 5,104 CPU s over two cores, with the build and tests), inside CI's 2-hour limit but with no room for the 6-bit variant. 4 cores of the slower kind need about 45 minutes.
 
 ## Use
 
