@@ -97,7 +97,7 @@ proc figure {values name path} {
 # writes params.txt in folder and returns its path; without samples the comparator's sigma
 # and the held path's samples (held.txt) are left out, and without noise the noise run
 proc model_parameters {folder {samples 1} {noise 1}} {
-    global model_root offset_seeds
+    global model_root offset_seeds model_draws
     file mkdir $folder
     set runs [list dac_ratio th_held comp_trip th_lag]
     if {$noise} {lappend runs comp_noise}
@@ -178,7 +178,6 @@ proc model_parameters {folder {samples 1} {noise 1}} {
 
     # held path of each draw against the nominal one: offset (V), gain ratio, lag (ns)
     if {$samples} {
-        global model_draws
         set held {}
         for {set draw 1} {$draw <= $model_draws} {incr draw} {
             set seed [lindex $offset_seeds [expr {($draw - 1) % [llength $offset_seeds]}]]

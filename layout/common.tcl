@@ -79,10 +79,11 @@ proc stress {model w l gates strips} {
     if {[llength $strips] != $nf + 1} {
         error "stress: $nf gates need [expr {$nf + 1}] strips, not [llength $strips]"
     }
+    set parent [edited]
     for {set i 0} {$i < $nf} {incr i} {
         set sa [expr {0.29 + $i * ($l + 0.29)}]
         set sb [expr {0.29 + ($nf - 1 - $i) * ($l + 0.29)}]
-        lappend ::mosfingers([edited]) \
+        lappend ::mosfingers($parent) \
             [list $model $w $l $sa $sb 0.29 [lindex $gates $i] [lindex $strips $i] [lindex $strips $i+1]]
     }
 }

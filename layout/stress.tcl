@@ -1,7 +1,7 @@
 # usage: tclsh layout/stress.tcl EXTRACTED STRESS OUT
 # Adds the drawn sa, sb and sd of every MOS finger, as the layout script wrote them, to the
-# netlist that Magic extracted. Fingers named by their nets (in any case) take the devices with those nets,
-# lone fingers the rest of their size, and every device must be taken exactly once.
+# netlist that Magic extracted. Fingers named by their nets (in any case) take the devices with
+# those nets, lone fingers the rest of their size, and every device must be taken exactly once.
 
 lassign $argv extracted stressfile out
 if {$out eq ""} {
