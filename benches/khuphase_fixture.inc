@@ -2,10 +2,10 @@
 
 .include $ROOT/netlist/khuphase.spice
 
-.param tpd=150n period=83.333n tramp=100n
+.param tpd=150n period=83.333n tramp=100n vstart=0
 
-* supply ramped from zero, so the run starts from a known state
-vdd vdd 0 pwl(0 0 {tramp} {vdd})
+* supply ramped from vstart, zero unless a deck starts from a steady supply
+vdd vdd 0 pwl(0 {vstart} {tramp} {vdd})
 iref 0 ibias 1u
 rref ibias 0 10meg
 

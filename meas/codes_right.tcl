@@ -88,13 +88,15 @@ proc codes_right::codes {rows vdd} {
     return $codes
 }
 
-# the figure is 0 unless exactly as many strobes as codes expected arrived
-proc codes_right::score {codes expected} {
+# the figure is 0 unless exactly as many strobes as codes expected arrived; with first, only
+# that many leading codes count
+proc codes_right::score {codes expected {first {}}} {
     if {[llength $codes] != [llength $expected]} {
         return 0
     }
+    if {$first eq {}} {set first [llength $expected]}
     set right 0
-    foreach code $codes want $expected {
+    foreach code [lrange $codes 0 $first-1] want [lrange $expected 0 $first-1] {
         if {$code == $want} {incr right}
     }
     return $right
@@ -102,6 +104,7 @@ proc codes_right::score {codes expected} {
 
 proc codes_right::main {argv} {
     set expected {}
+    set first {}
     set vdd ""
     if {[info exists ::env(SIGNOFF_VDD)]} {set vdd $::env(SIGNOFF_VDD)}
     set paths {}
@@ -110,11 +113,12 @@ proc codes_right::main {argv} {
         switch -- $word {
             --expect {set argv [lassign $argv expected]}
             --vdd {set argv [lassign $argv vdd]}
+            --first {set argv [lassign $argv first]}
             default {lappend paths $word}
         }
     }
     if {[llength $paths] != 1} {
-        fail "usage: codes_right.tcl --expect 'CODES' \[--vdd VOLTS\] RECORD"
+        fail "usage: codes_right.tcl --expect 'CODES' \[--first N\] \[--vdd VOLTS\] RECORD"
     }
     if {![string is double -strict $vdd] || $vdd <= 0} {
         fail "no supply voltage: give --vdd or SIGNOFF_VDD"
@@ -127,11 +131,14 @@ proc codes_right::main {argv} {
             fail "expected code '$code' is not a 5-bit code"
         }
     }
+    if {$first ne {} && (![string is integer -strict $first] || $first < 1 || $first > [llength $expected])} {
+        fail "--first '$first' is not a count from 1 to [llength $expected]"
+    }
     set codes [codes [read_record [lindex $paths 0]] $vdd]
     puts "codes read: $codes"
     puts "codes expected: $expected"
     puts "valid_count = [llength $codes]"
-    puts "codes_right = [score $codes $expected]"
+    puts "codes_right = [score $codes $expected $first]"
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

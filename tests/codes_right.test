@@ -47,6 +47,18 @@ test count-3 {the expected list sets the count, in either direction} {
     list [figure right.txt 1.8 {3 12 21 30 7 16 25}] [figure right.txt 1.8 {3 12 21 30 7 16 25 2 11}]
 } {0 0}
 
+test first-1 {with first, only the leading codes count, and a wrong later code costs nothing} {
+    list [codes_right::score {3 12 21 9} {3 12 21 30} 2] [codes_right::score {3 12 21 9} {3 12 21 30}]
+} {2 3}
+
+test first-2 {with first, a wrong leading code costs one, whichever of the two it is} {
+    list [codes_right::score {4 12 21 30} {3 12 21 30} 2] [codes_right::score {3 11 21 30} {3 12 21 30} 2]
+} {1 1}
+
+test first-3 {with first, the strobe count is still held to the whole expected list} {
+    codes_right::score {3 12 21} {3 12 21 30} 2
+} 0
+
 test record-1 {a missing record fails} -body {
     figure no_such_record.txt
 } -returnCodes error -match glob -result {no record at *}
@@ -70,5 +82,13 @@ test main-2 {the command fails without a supply voltage} -body {
 test main-3 {the command fails on a code that is not 5 bits} -body {
     exec tclsh [file join $root meas codes_right.tcl] --vdd 1.8 --expect {3 32} [file join $root tests cases right.txt]
 } -returnCodes error -match glob -result {*not a 5-bit code*}
+
+test main-4 {the command counts the leading codes that --first names} -body {
+    exec tclsh [file join $root meas codes_right.tcl] --vdd 1.8 --first 2 --expect $sequence [file join $root tests cases wrong_first.txt]
+} -match glob -result {*valid_count = 8*codes_right = 1}
+
+test main-5 {the command fails on a --first past the expected list} -body {
+    exec tclsh [file join $root meas codes_right.tcl] --vdd 1.8 --first 9 --expect $sequence [file join $root tests cases right.txt]
+} -returnCodes error -match glob -result {*not a count from 1 to 8*}
 
 cleanupTests
