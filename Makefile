@@ -87,7 +87,7 @@ crossings: netlist cosim
 	@mkdir -p $(BUILD)/crossings; failed=""; \
 	corners=$$(sed -n 's/^name = "\(.*\)"$$/\1/p' $(BUILD)/khuphase_crossings.toml); \
 	test -n "$$corners" || { echo "no crossing corners in $(BUILD)/khuphase_crossings.toml"; exit 1; }; \
-	for bench in comp_cm comp_noise th_track th_settle th_sample dac_ratio dac_drive wake; do \
+	for bench in comp_cm comp_noise th_track th_settle th_sample dac_ratio dac_drive wake decode_sleep; do \
 	  for corner in $$corners; do \
 	    echo "$$bench $$corner"; \
 	    log=$(BUILD)/crossings/$$bench.$$corner.log; \

@@ -117,13 +117,37 @@ N 1480 -470 1480 -400 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 -200 0 0 {name=MN6 L=1 W=20 nf=1 mult=1 ad="'20*0.29'" pd="'2*(20+0.29)'" as="'20*0.29'" ps="'2*(20+0.29)'" nrd="'0.29/20'" nrs="'0.29/20'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1520 -170 0 1 {name=l25 lab=VSS}
 C {lab_pin.sym} 1520 -200 0 1 {name=l26 lab=VSS}
-T {wide lvt in weak inversion, VCM 0.46 V at ss_cold} 1540 -215 0 0 0.2 0.2 {}
-N 1520 -370 1520 -280 {}
-N 1520 -280 1520 -230 {}
-N 1480 -200 1480 -280 {}
-N 1480 -280 1520 -280 {}
-N 1520 -280 1560 -280 {}
-N 1560 -280 1560 -90 {}
+T {replica of the VCM sink; wide lvt in weak inversion, 0.46 V at ss_cold} 1540 -215 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 -300 0 0 {name=MNA L=1 W=20 nf=1 mult=1 ad="'20*0.29'" pd="'2*(20+0.29)'" as="'20*0.29'" ps="'2*(20+0.29)'" nrd="'0.29/20'" nrs="'0.29/20'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 -300 0 1 {name=l44 lab=VSS}
+T {follower gate, one Vgs above the replica} 1540 -315 0 0 0.2 0.2 {}
+N 1520 -370 1520 -350 {}
+N 1520 -350 1520 -330 {}
+N 1520 -350 1480 -350 {}
+N 1480 -350 1480 -300 {}
+N 1520 -270 1520 -250 {}
+N 1520 -250 1520 -230 {}
+N 1520 -250 1480 -250 {}
+N 1480 -250 1480 -200 {}
+C {lab_wire.sym} 1500 -250 0 0 {name=l45 lab=VCMR}
+N 1520 -350 1780 -350 {}
+N 1780 -350 1960 -350 {}
+C {lab_wire.sym} 1640 -350 0 0 {name=l46 lab=VG}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 -300 0 0 {name=MNF L=1 W=20 nf=1 mult=1 ad="'20*0.29'" pd="'2*(20+0.29)'" as="'20*0.29'" ps="'2*(20+0.29)'" nrd="'0.29/20'" nrs="'0.29/20'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 -330 0 1 {name=l47 lab=VDD}
+C {lab_pin.sym} 1820 -300 0 1 {name=l48 lab=VSS}
+T {follower, copy of MNA; sources the reset charge} 1840 -315 0 0 0.2 0.2 {}
+N 1780 -350 1780 -300 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 -200 0 0 {name=MN11 L=1 W=20 nf=1 mult=1 ad="'20*0.29'" pd="'2*(20+0.29)'" as="'20*0.29'" ps="'2*(20+0.29)'" nrd="'0.29/20'" nrs="'0.29/20'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1820 -170 0 1 {name=l49 lab=VSS}
+C {lab_pin.sym} 1820 -200 0 1 {name=l50 lab=VSS}
+T {copy of MN6, sinks what the plates return} 1840 -215 0 0 0.2 0.2 {}
+N 1820 -270 1820 -250 {}
+N 1820 -250 1820 -230 {}
+N 1820 -250 1780 -250 {}
+N 1780 -250 1780 -200 {}
+N 1780 -250 1600 -250 {}
+N 1600 -250 1600 -90 {}
 N 1560 -90 1560 70 {}
 N 1560 70 1560 160 {}
 T {power-down clamps} 100 40 0 0 0.3 0.3 {}
@@ -147,11 +171,18 @@ N 1260 -90 1320 -90 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1640 -60 0 0 {name=MN10 L=0.15 W=0.42 nf=1 mult=1 ad="'0.42*0.29'" pd="'2*(0.42+0.29)'" as="'0.42*0.29'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1660 -30 0 1 {name=l35 lab=VSS}
 C {lab_pin.sym} 1660 -60 0 1 {name=l36 lab=VSS}
-N 1560 -90 1660 -90 {}
+N 1560 -90 1600 -90 {}
+N 1600 -90 1660 -90 {}
 N -20 0 130 0 {}
 N 130 0 1020 0 {}
 N 1020 0 1280 0 {}
 N 1280 0 1620 0 {}
+N 1620 0 1920 0 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1940 -60 0 0 {name=MN12 L=0.15 W=0.42 nf=1 mult=1 ad="'0.42*0.29'" pd="'2*(0.42+0.29)'" as="'0.42*0.29'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1960 -30 0 1 {name=l51 lab=VSS}
+C {lab_pin.sym} 1960 -60 0 1 {name=l52 lab=VSS}
+N 1960 -350 1960 -90 {}
+N 1920 -60 1920 0 {}
 N 130 -60 130 0 {}
 N 1020 -60 1020 0 {}
 N 1280 -60 1280 0 {}

@@ -8,6 +8,7 @@ set cell(cascode) [device nfet_01v8 w 2 l 1 botc 0 viagb 100]
 set cell(diode) [device nfet_01v8 w 2 l 2 botc 0 viagb 100]
 set cell(weak) [device nfet_01v8 w 0.5 l 8 botc 0 viagb 100]
 set cell(common) [device nfet_01v8_lvt w 5 l 1 nf 4 botc 0 viagb 100]
+set cell(follower) [device nfet_01v8 w 5 l 1 nf 4 botc 0 viagb 100]
 set cell(ndecap) [device nfet_01v8 w 8 l 8 botc 0 viagb 100]
 set cell(nclamp) [device nfet_01v8 w 0.42 l 0.15 botc 0 viagb 100]
 set cell(mirror) [device pfet_01v8 w 2 l 2 nf 2 topc 0 viagt 100]
@@ -24,27 +25,30 @@ set yvss 0.0
 set yn 5.5
 set yp 19.9
 set yvdd 25.5
-set xcap 73.41
+set xcap 99.32
 set ycap 13.0
 set xeast [expr {$xcap - 14.0}]
-foreach {net y} {PD 11.0 PDB 11.6 IBIAS 12.2 CASC 12.8 VBNC 13.4 VBP 14.0 VBN 14.6 VCM 15.2} {set track($net) $y}
+foreach {net y} {PD 11.0 PDB 11.6 IBIAS 12.2 CASC 12.8 VBNC 13.4 VBP 14.0 VBN 14.6 VCM 15.2 VG 15.8 VCMR 16.4} {
+    set track($net) $y
+}
 
 # kit cell offsets from the origin (half width of the ring, stripe places, stripe ends, gate pad centre, ring bar)
 # The nfet diffusion is centred 0.155 below the origin and the pfet diffusion 0.18 above it.
-array set ring {twin 2.945 cascode 1.3 diode 1.8 weak 4.8 common 3.235 ndecap 4.8 nclamp 0.875
+array set ring {twin 2.945 cascode 1.3 diode 1.8 weak 4.8 common 3.235 follower 3.235 ndecap 4.8 nclamp 0.875
                 mirror 2.945 pdecap 4.8 pclamp 0.875 inverter 0.875}
 array set stripes {twin {-2.29 0 2.29} cascode {-0.645 0.645} diode {-1.145 1.145}
-                   weak {-4.145 4.145} common {-2.58 -1.29 0 1.29 2.58} ndecap {-4.145 4.145}
+                   weak {-4.145 4.145} common {-2.58 -1.29 0 1.29 2.58} follower {-2.58 -1.29 0 1.29 2.58}
+                   ndecap {-4.145 4.145}
                    nclamp {-0.22 0.22} mirror {-2.29 0 2.29} pdecap {-4.145 4.145}
                    pclamp {-0.22 0.22} inverter {-0.22 0.22}}
 array set ends {twin {-0.655 0.345} cascode {-1.155 0.845} diode {-1.155 0.845} weak {-0.405 0.095}
-                common {-2.655 2.345} ndecap {-4.155 3.845} nclamp {-0.365 0.055} mirror {-0.82 1.18}
+                common {-2.655 2.345} follower {-2.655 2.345} ndecap {-4.155 3.845} nclamp {-0.365 0.055} mirror {-0.82 1.18}
                 pdecap {-3.82 4.18} pclamp {-0.03 0.39} inverter {-0.24 0.6}}
-array set pad {twin 0.62 cascode 1.12 diode 1.12 weak 0.37 common 2.62 ndecap 4.12 nclamp 0.33
+array set pad {twin 0.62 cascode 1.12 diode 1.12 weak 0.37 common 2.62 follower 2.62 ndecap 4.12 nclamp 0.33
                mirror -1.14 pdecap -4.14 pclamp -0.35 inverter -0.56}
-array set padspan {twin 2.125 common 2.415 mirror 2.125}
-array set bar {twin -1.13 cascode -1.63 diode -1.63 weak -0.88 common -3.13 ndecap -4.63 nclamp -0.84
-               mirror 1.655 pdecap 4.655 pclamp 0.865 inverter 1.075}
+array set padspan {twin 2.125 common 2.415 follower 2.415 mirror 2.125}
+array set bar {twin -1.13 cascode -1.63 diode -1.63 weak -0.88 common -3.13 follower -3.13 ndecap -4.63
+               nclamp -0.84 mirror 1.655 pdecap 4.655 pclamp 0.865 inverter 1.075}
 
 # each row: device, kind, net of every stripe from the west (VSS and VDD strapped to the ring), gate net,
 # and the place of the gate riser from the device centre
@@ -52,6 +56,8 @@ array set bar {twin -1.13 cascode -1.63 diode -1.63 weak -0.88 common -3.13 ndec
 # tail fingers, so that all see the same diffusion stress. MN1 (A) and MN3 (B) are drawn as AB and BA
 # in two diffusions beside their cascode MN2. MP1 (A) and MP2 (B) are drawn as AB and BA about one
 # diffusion of MP3 and MP4, whose fingers lie 1.145 um either side of the reference's centroid.
+# The VCM follower MNF and its gate's replica MNA are drawn alike, as are the sink MN11 and its
+# replica MN6: four fingers in one diffusion each, so that each pair sees the same stress.
 set nrow {
     MNI nclamp {PDB VSS} PD 0
     MN7 nclamp {IBIAS VSS} PD 0
@@ -63,23 +69,27 @@ set nrow {
     MC1 ndecap {VSS VSS} VBN 0
     MN5 weak {VBNC VSS} VBNC 0
     MN9 nclamp {VBNC VSS} PD 0
-    MN6 common {VCM VSS VCM VSS VCM} VCM 0
+    MN6 common {VCMR VSS VCMR VSS VCMR} VCMR 0
+    MNA follower {VCMR VG VCMR VG VCMR} VG 0
+    MNF follower {VCM VDD VCM VDD VCM} VG 0
+    MN11 common {VCM VSS VCM VSS VCM} VCM 0
+    MN12 nclamp {VG VSS} PD 0
     MN10 nclamp {VCM VSS} PD 0
 }
 set prow {
     MPI inverter {PDB VDD} PD 0
     MP5 pclamp {VBP VDD} PDB 0
     MP1_MP2 mirror {VBP VDD VBN} VBP 0
-    MP3_MP4 mirror {VBNC VDD VCM} VBP 0
+    MP3_MP4 mirror {VBNC VDD VG} VBP 0
     MP2_MP1 mirror {VBN VDD VBP} VBP 0
     MC2 pdecap {VDD VDD} VBP 1.0
 }
 
 # kit cells whose fingers share one diffusion
-array set shared {twin {nfet_01v8 1 2} common {nfet_01v8_lvt 5 1} mirror {pfet_01v8 2 2}}
+array set shared {twin {nfet_01v8 1 2} common {nfet_01v8_lvt 5 1} follower {nfet_01v8 5 1} mirror {pfet_01v8 2 2}}
 
-# a diode-connected device joins its drains to the gate riser on met2 inside its ring
-array set diode_of {MN4 1 MN5 1 MN6 1}
+# a diode-connected device joins the strips of its gate net to the gate riser on met2 inside its ring
+array set diode_of {MN4 1 MN5 1 MN6 1 MNA 1 MN11 1}
 
 foreach row {n p} {
     set edge 0.0
@@ -108,9 +118,14 @@ foreach row {n p} {
             if {$net eq $supply} {
                 set yend [expr {$row eq "n" ? $yo + $bottom + 0.05 : $yo + $top - 0.05}]
                 vline m1 $x $ybar $yend 0.23
-            } elseif {[info exists diode_of($device)]} {
+            } elseif {[info exists diode_of($device)] && $net eq $gate} {
                 stack $x $ymid 1 2
                 lappend joined $x
+            } elseif {$net eq "VDD"} {
+                stack $x $ymid 1 3
+                vline m3 $x $ymid $yvdd
+                stack $x $yvdd 2 3
+                set xvdd $xc
             } else {
                 stack $x $ymid 1 3
                 stack $x $track($net) 2 3
@@ -141,7 +156,7 @@ rect nwell -0.3 [expr {$yp - 2.0}] [expr {$xright(MC2) + 0.2}] [expr {$yp + 2.0}
 # rails, and each track from its first connection to its last, the ports' tracks out to the edges
 set xlink [expr {$xcap - 15.5}]
 hline m2 $west [expr {$xcap + 12.0}] $yvss 0.5
-hline m2 $west [expr {$xright(MC2)}] $yvdd 0.5
+hline m2 $west [expr {max($xright(MC2), $xvdd + 3.0)}] $yvdd 0.5
 foreach net {PD IBIAS} {lappend reach($net) $west}
 foreach net {VBP VBN} {lappend reach($net) $xeast}
 lappend reach(VCM) $xlink
