@@ -144,27 +144,27 @@ says whether a figure comes from those or from the model.
      - of 32
      - extracted, CI run (decode_0 to decode_3)
    * - Smallest comparator input at a strobe, 32 bin centres, 600 mVpp
-     - 21.64
+     - 21.65
      - 22.02
-     - 22.20
+     - 22.16
      - mV
-     - extracted, CI run (smallest margin_mv of decode_0 to decode_3 at each corner: 22.02 at tt, 22.20 at ss_cold, 21.64 at ff_hot)
+     - extracted, CI run (smallest margin_mv of decode_0 to decode_3 at each corner: 22.02 at tt, 22.16 at ss_cold, 21.65 at ff_hot)
    * - SNDR, 600 mVpp, 62.01 kHz phase tone, worst of ten draws
-     - 30.63
-     - 30.65
-     - 30.67
+     - 30.84
+     - 30.84
+     - 30.85
      - dB
      - model, CI run
    * - SNDR departure from 600 mVpp, 300 to 900 mVpp
-     - 0.95
-     - 0.95
-     - 1.01
+     - 0.26
+     - 0.26
+     - 0.28
      - dB
      - model, CI run
    * - SNDR departure from 600 mVpp, 200 to 900 mVpp
-     - 1.79
-     - 1.79
-     - 1.95
+     - 0.80
+     - 0.80
+     - 0.82
      - dB
      - model, CI run
    * - ERBW
@@ -187,19 +187,19 @@ says whether a figure comes from those or from the model.
      - model, CI run
    * - In-octant thresholds (ideal 11.31, 21.80, 34.99)
      -
-     - 11.22, 21.78, 34.95
+     - 11.22, 21.78, 34.94
      -
      - deg
      - extracted, CI run (agreement)
    * - Model against transistors, thresholds
      - 0.055
-     - 0.154
-     - 0.154
+     - 0.155
+     - 0.155
      - deg
      - model and extracted, CI run
    * - Comparator offset, sigma of 30 samples
      -
-     - 3.05
+     - 3.26
      -
      - mV
      - extracted, CI run (3.43 on the schematic, CI run of fd0941a)
@@ -218,19 +218,19 @@ says whether a figure comes from those or from the model.
    * - Held-pair offset, 600 mVpp, no mismatch
      - 0.001
      - 0.001
-     - 0.017
+     - 0.030
      - mV
-     - extracted with diffusion stress, CI run (th_pair_offset, the max at ff_hot_lowv)
+     - extracted with diffusion stress, CI run (th_pair_offset, the max at ff_hot)
    * - Held-pair offset, largest of five mismatch samples
-     - 2.43
-     - 2.56
-     - 2.91
+     - 3.95
+     - 3.97
+     - 4.03
      - mV
      - extracted, CI run (model bench, five th_lag samples)
    * - Track-mode lag of the held path
-     - 6.95
-     - 8.07
-     - 9.18
+     - 6.97
+     - 8.06
+     - 9.17
      - ns
      - extracted, CI run (model bench, th_lag)
    * - DAC top-plate attenuation alpha
@@ -247,31 +247,31 @@ says whether a figure comes from those or from the model.
      - extracted, CI run (bbm_gap)
    * - Analog power, converting
      -
-     - 53.98
+     - 54.95
      -
      - uW
      - extracted, CI run (power)
    * - of which bias cell and IBIAS pin
      -
-     - 6.16
+     - 7.16
      -
      - uW
      - extracted, CI run (power)
    * - of which track-and-holds
      -
-     - 35.95
+     - 35.93
      -
      - uW
      - extracted, CI run (power)
    * - of which comparators
      -
-     - 9.16
+     - 9.15
      -
      - uW
      - extracted, CI run (power)
    * - of which DACs and drives
      -
-     - 2.71
+     - 2.72
      -
      - uW
      - extracted, CI run (power)
@@ -287,14 +287,21 @@ says whether a figure comes from those or from the model.
      - 645
      - nA
      - extracted, R18 (pd_current) on the cells before the stress redraws, not run since; the max is ff_hot
-   * - Conversions right after PD falls
+   * - Conversions right after PD falls, supply ramped from zero and PD released 700 ns later
      - 2
      - 2
      - 2
      - first two
      - extracted, CI run (startup)
+   * - Conversions right after PD falls, supply steady and PD high at the operating point (the state
+       that a long power-down leaves)
+     - 8
+     - 8
+     - 8
+     - first eight
+     - extracted, CI run (decode_sleep; startup_sleep holds the first two of wake_sleep)
 
-The CI run is that of 2026-12-23 on a clean clone of commit 82f059f, whose netlists carry the drawn diffusion stress of every finger. The recorded runs are described
+The CI run is that of 2026-12-24 on a clean clone of commit f28cb6f, whose netlists carry the drawn diffusion stress of every finger. The recorded runs are described
 in the recorded runs document. Comparator noise is an estimate from .noise, because ngspice has no
 periodic noise analysis. With the precharge switch open, the latch-node noise is referred to the
 input at each frequency and integrated up to the preamplifier's noise bandwidth gm/(4C), so the
@@ -309,34 +316,34 @@ an offset common to I and Q moves the model's thresholds as it moves the transis
 n + 5 of the ten take each channel's held offset, gain and track-mode lag from fixed-seed mismatch
 sample n of five of the held path, and each draw its own comparator offsets. Each channel is held as
 the input was its own lag before the sampling edge, so the difference between the I and Q lags acts
-on every tone (up to 0.07 ns at tt and 0.39 ns at ss_cold among the five samples). A lag or an
+on every tone (up to 0.19 ns at tt and 0.59 ns at ss_cold among the five samples). A lag or an
 amplitude loss common to I and Q moves no phase, so the ERBW rests on that difference alone. The SNDR
-at 449.7 kHz is within 0.03 dB of its value at 62 kHz on draws 1 to 5, so the ERBW stands at the end
+at 449.7 kHz is within 0.04 dB of its value at 62 kHz on draws 1 to 5, so the ERBW stands at the end
 of the sweep, the highest coherent tone below 500 kHz. The model takes the held reference at the
 first strobe for all three steps and leaves out the follower's settling after the R6 step, which is
-under 0.22 mV at every corner (CI run, th_settle_900mvpp and th_settle_900mvpp_lowv).
+under 0.23 mV at every corner (CI run, th_settle_900mvpp and th_settle_900mvpp_lowv).
 
 Curves
 ------
 
-Codes against input phase, slow ramp at 600 mVpp (model at tt, ``make plots`` on commit 82f059f):
+Codes against input phase, slow ramp at 600 mVpp (model at tt, ``make plots`` on commit f28cb6f):
 
 .. image:: plot_codes.png
 
-Spectrum of the phase at 600 mVpp, 62.01 kHz tone, 2048 points, first offset draw (model at tt, ``make plots`` on commit 82f059f):
+Spectrum of the phase at 600 mVpp, 62.01 kHz tone, 2048 points, first offset draw (model at tt, ``make plots`` on commit f28cb6f):
 
 .. image:: plot_spectrum.png
 
-SNDR against input amplitude, 62.01 kHz tone (model, ``make plots`` on commit 82f059f):
+SNDR against input amplitude, 62.01 kHz tone (model, ``make plots`` on commit f28cb6f):
 
 .. image:: plot_sndr_amplitude.png
 
-SNDR against phase tone frequency, 600 mVpp (model, ``make plots`` on commit 82f059f):
+SNDR against phase tone frequency, 600 mVpp (model, ``make plots`` on commit f28cb6f):
 
 .. image:: plot_sndr_frequency.png
 
 Layouts, each from one Magic script in ``layout/``: the DAC array (76.2 um by 77.7 um), the
-comparator (46.1 um by 26.2 um), the track-and-hold (59.0 um by 58.6 um), the bias cell (87.8 um by
+comparator (46.1 um by 26.2 um), the track-and-hold (59.0 um by 58.6 um), the bias cell (113.8 um by
 26.0 um) and the DAC drive (108.4 um by 6.6 um):
 
 .. image:: khuphase_dac_layout.png
@@ -360,4 +367,7 @@ mode. The ratio of I to Q carries the phase, so the two channels must have match
 converter; a gain error of 1 % between them moves an in-octant threshold by up to 0.29 degrees.
 IBIAS takes 1 uA from a current source into the pin. Read D at the falling edge of VALID or at R9.
 Hold PD high until the supply is up, and allow 24 cycles after PD falls before the first VALID
-(32 rising edges in all from PD falling to the first VALID).
+(32 rising edges in all from PD falling to the first VALID). Every code that VALID marks is right
+from the first conversion, both after the supply ramp and after a power-down long enough for the
+DAC top plates to leak to 0 V. Power-downs of intermediate length, which leave the plates between
+those two states, were not run.

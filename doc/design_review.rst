@@ -484,6 +484,12 @@ against the built project, and the F rows are the faults found in them.
      - minor
      - Not used: the followers are ABBA beside BAAB.
      - th_pair_offset in CI.
+   * - G1
+     - After a long power-down the top plates sit at 0 V, and the first reset pulled VCM to -0.26 V:
+       up to four codes wrong with VALID high.
+     - serious
+     - VCM follower from a replica of its sink.
+     - decode_sleep, startup_sleep in CI.
 
 Minor points of the same review: the power bench now fails unless its eight codes are right; the DAC's
 threshold row judges the ratios of both signs; README and datasheet give one input range; comp_noise

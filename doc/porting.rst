@@ -42,8 +42,8 @@ drop the 1.2 V input by a threshold. The low follower output at 900 mVpp is 0.44
 The held gain is 0.902 at tt and 0.898 at ss_cold, flat to 0.05 % from 150 to 450 mV of input
 (``th_held`` through the model bench).
 
-The comparator pair sees the DAC top plates at VCM, which the bias cell holds near 0.46 V at
-ss_cold. A ``pfet_01v8`` pair there would leave almost nothing for its tail, so the pair is
+The comparator pair sees the DAC top plates at VCM, which the bias cell holds at 0.47 V at
+ss_cold (0.39 V at tt, 0.32 V at ff_hot, CI run, ``bias_wake``). A ``pfet_01v8`` pair there would leave almost nothing for its tail, so the pair is
 ``pfet_01v8_lvt`` with a simple mirror tail and a wide enable switch (design review R2). The
 comparator decides right at 0.45 and 0.85 V input common mode at ss_cold (recorded run R2). The
 step-1 comparators take the held pairs directly, near the follower levels above.
@@ -92,7 +92,12 @@ cascode, so the pin stays near 0.64 V at tt (CI run, ``power``), and the unit de
 drain voltage as the sinks. The branches to the blocks are simple mirrors, because a cascode in
 each branch would take the headroom that the low follower outputs and the comparator tail at
 VCM do not have at ss_cold. Phase-gated enables switch the sinks and tails, and decoupling on VBP
-and VBN holds the lines when they switch. After PD falls the control waits 24 cycles for the bias
+and VBN holds the lines when they switch. VCM is set by an LVT diode in weak inversion and driven
+by a source follower whose gate stands one nfet_01v8 Vgs above a replica of that diode, with a copy
+of the diode as its sink. It sources the reset charge as readily as it sinks it, which the first
+reset after a long power-down needs: the top plates have leaked to 0 V, and the sinks pull their
+bottom plates down by about 0.5 V as they turn on (failure note on the top plates and VCM after a
+long power-down). After PD falls the control waits 24 cycles for the bias
 lines to settle before the first conversion (design review R9).
 
 Supply, power and speed

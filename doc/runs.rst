@@ -1299,3 +1299,72 @@ generated configuration, commit 82f059f's drive) gave a smallest gap of 1.1 ns a
 and ss_cold_low_rc, 1.55 ns at ff_hot_lowv and ff_lowv_high_rc and 1.15 ns at ff_hot_high_rc. At tt
 the gap is 1.65 ns where a cross bit rises, 3.8 ns where it falls, 5.85 ns where SMP falls at R5 and
 1.25 ns where it rises, and at ss_cold 1.7, 6.6, 10.7 and 1.1 ns.
+
+R22 A long power-down, before and after the VCM follower
+--------------------------------------------------------
+
+The decks decode_sleep and wake_sleep start with the supply steady and PD high at the operating
+point, the state that a long power-down leaves, and read the first eight conversions after PD falls
+(``signoff sim signoff/khuphase.toml BENCH --corner CORNER`` on the extracted cells). On the cells of
+commit 0d6ebeb:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - tt
+     - ss_cold
+     - ff_hot
+   * - decode_sleep, codes right of eight
+     - 4
+     - 5
+     - 4 (7 7 7 7 4 5 6 7)
+   * - wake_sleep, codes read (expected 5 14 23 0 9 18 27 4)
+     - 7 15 19 2 9 18 27 4
+     -
+     -
+
+A probe of the tt run (the deck with VCM, the top plates and the held nodes saved) showed the held
+nodes at 1.285 V in power-down, falling to 0.765 V when the sinks turn on at R0, and VCM at -0.259 V
+during the first reset, then -0.083, 0.010, 0.104, 0.200, 0.294 and 0.360 V at 3, 4, 5, 6, 7 and 8
+us. On the cells of commit f28cb6f, with the VCM follower:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - tt
+     - ss_cold
+     - ff_hot
+   * - decode_sleep, codes right of eight (margin_mv)
+     - 8 (22.09)
+     - 8 (22.24)
+     - 8 (21.70)
+   * - wake_sleep, codes right of eight
+     - 8
+     - 8
+     - 8
+   * - pd_current idd_pd_na
+     - 23.8
+     - 4.4
+     - 1430.1
+
+decode_sleep also read 8 of 8 at 300 mVpp (margin 11.06 mV) and 900 mVpp (33.14 mV) at tt, at ff
+with -40 C and 1.62 V (22.13 mV), and in two fixed-seed mismatch samples at tt (``--samples 2``,
+19.36 and 20.09 mV); the three decks were copies of decode_sleep with their own amplitude and a
+configuration with that corner, written in ``build/`` for these runs. The same probe at tt found
+VCM at 0.238 V at its lowest during the first reset and at 0.310 V when the reset opened, against
+0.360 V in the later conversions and 0.384 V between resets. With the old bias cell in place of
+the new, pd_current at ff_hot read 1443.8 nA, so the follower adds no power-down current. bias_wake
+read 3e-5 % at tt, with VCM at 0.3916 V (0.383 V in the probe of the old cells), and power 54.953 uW
+(53.98 before).
+
+The CI run of f28cb6f took 4360.8 CPU s over its configurations (756 s in all), with the six runs
+of decode_sleep and startup_sleep (one decode_sleep run at tt took 62 CPU s, ngspice by hand on the
+deck that signoff wrote). The CI of ec76de3 was not run again in this session. In that
+run the figures that come from fixed-seed mismatch samples moved: comp_offset 3.257 mV (3.048
+before), the largest held-pair offset of the model's five samples 3.97 mV at tt (2.56), the
+model's comparator sigma from its five samples 1.67 mV, and with them sndr 30.840 dB and
+sndr_range 0.263 dB at tt (30.651 and 0.949). The nominal figures did not move (comp_systematic
+0.034 mV, sndr_typical 30.978 dB), which points to the samples' draws. How the
+bias cell's new devices moved the draws of the other cells was not traced.
