@@ -282,11 +282,11 @@ says whether a figure comes from those or from the model.
      - uW
      - routed logic, R14 and CI run
    * - Supply current with PD high
-     - 4.5
-     - 8.3
-     - 645
+     - 4.4
+     - 23.8
+     - 1430
      - nA
-     - extracted, R18 (pd_current) on the cells before the stress redraws, not run since; the max is ff_hot
+     - extracted, R22 (pd_current on the cells of f28cb6f); the max is ff_hot
    * - Conversions right after PD falls, supply ramped from zero and PD released 700 ns later
      - 2
      - 2

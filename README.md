@@ -92,7 +92,7 @@ Areas and wiring are khuphase_CELL.area_um2 and khuphase_CELL.wiring_fF of the s
 
 The DAC drive turns a bottom-plate switch off through a fast inverter of each control line and lets the other switch of its pair on only after a delay inverter (4 and 5 um long) agrees, so its interlock is open-loop, and all five groups share one pair of sample lines. It holds 120 MOS devices in place of 248 and uses 4.96 pJ a sequence at tt (9.26 pJ before, recorded run R18). Its smallest gap is 1.10 to 1.25 ns over the corners, and 1.10 to 1.55 ns at the five crossing corners of `make crossings` (recorded run R21). The gaps are uneven from edge to edge: at ss_cold the bottom plates float for 10.7 ns when SMP falls at R5 and 6.6 ns when a cross bit falls, out of the half cycle that the references have to settle, because the delay inverters' rising edge is slow.
 
-Power at tt splits as 7.16 uW in the bias cell with its pin, 35.93 uW in the two track-and-holds, 9.15 uW in the four comparators and 2.72 uW in the two DACs and drives (power bench of the same CI run, which meters each block's supply in a copy of the core). The bias cell's share includes the 0.5 uA of the VCM follower. The track-and-holds' share rose from 30.95 uW (CI run of commit 189f2fd on a clean clone) to 35.95 uW with the redrawn comparator and bias cell, and stayed there with the old drive in place (a power run on commit 82f059f with the drive of 5cf843b); its cause was not traced. With PD high the supply takes 8.3 nA at tt, 4.5 nA at ss_cold and 645 nA at ff_hot (pd_current, recorded run R18, on the cells as drawn before the redraws of the stress work; not run since).
+Power at tt splits as 7.16 uW in the bias cell with its pin, 35.93 uW in the two track-and-holds, 9.15 uW in the four comparators and 2.72 uW in the two DACs and drives (power bench of the same CI run, which meters each block's supply in a copy of the core). The bias cell's share includes the 0.5 uA of the VCM follower. The track-and-holds' share rose from 30.95 uW (CI run of commit 189f2fd on a clean clone) to 35.95 uW with the redrawn comparator and bias cell, and stayed there with the old drive in place (a power run on commit 82f059f with the drive of 5cf843b); its cause was not traced. With PD high the supply takes 23.8 nA at tt, 4.4 nA at ss_cold and 1430 nA at ff_hot (pd_current on the extracted cells of commit f28cb6f, recorded run R22).
 
 The model (`model/khuphase_analog.sv`) is real-number SystemVerilog of the held path, the two DACs and the four comparators, driven by the unchanged `rtl/khuphase_ctrl.sv` in Icarus. Its `model` bench runs `dac_ratio`, `th_held`, `comp_trip` (the systematic offset), `comp_noise` and `th_lag` nominal, and `comp_offset` (the offset sigma) and `th_lag` in five fixed-seed mismatch samples each, at the corner of the run. Each held channel keeps its nominal offset from `th_lag` as an offset, apart from its gain, so an offset common to I and Q moves the model's thresholds as it moves the transistors'. Draws n and n + 5 of the ten take each channel's held offset, gain and track-mode lag from sample n of `th_lag`, and every draw its own comparator offsets from the sigma. The bench fails when the samples of either deck all read alike. The tone sweep for ERBW runs on draws 1 to 5, whose held samples differ. The `model_nominal` bench (`benches/model.tcl --nominal`) runs the nominal block decks alone and the specified tone on draw 0 (systematic offsets, nominal held path, noise), for the row sndr_typical. `meas/sndr.tcl` takes the SNDR of each record. An ideal 5-bit quantizer reads 31.14 dB on the specified tone, not the 31.4 dB of the 6.02 N + 1.76 dB formula (failure note on the ideal quantizer figure), and the two tests that hold 31.4 dB stay in as listed misses.
 
