@@ -133,15 +133,15 @@ C {lab_wire.sym} 1500 -250 0 0 {name=l45 lab=VCMR}
 N 1520 -350 1780 -350 {}
 N 1780 -350 1960 -350 {}
 C {lab_wire.sym} 1640 -350 0 0 {name=l46 lab=VG}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 -300 0 0 {name=MNF L=1 W=20 nf=1 mult=1 ad="'20*0.29'" pd="'2*(20+0.29)'" as="'20*0.29'" ps="'2*(20+0.29)'" nrd="'0.29/20'" nrs="'0.29/20'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 -300 0 0 {name=MNF L=1 W=60 nf=1 mult=1 ad="'60*0.29'" pd="'2*(60+0.29)'" as="'60*0.29'" ps="'2*(60+0.29)'" nrd="'0.29/60'" nrs="'0.29/60'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 -330 0 1 {name=l47 lab=VDD}
 C {lab_pin.sym} 1820 -300 0 1 {name=l48 lab=VSS}
-T {follower, copy of MNA; sources the reset charge} 1840 -315 0 0 0.2 0.2 {}
+T {follower, three copies of MNA, 1.5 uA; sources the reset charge} 1840 -315 0 0 0.2 0.2 {}
 N 1780 -350 1780 -300 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 -200 0 0 {name=MN11 L=1 W=20 nf=1 mult=1 ad="'20*0.29'" pd="'2*(20+0.29)'" as="'20*0.29'" ps="'2*(20+0.29)'" nrd="'0.29/20'" nrs="'0.29/20'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 -200 0 0 {name=MN11 L=1 W=60 nf=1 mult=1 ad="'60*0.29'" pd="'2*(60+0.29)'" as="'60*0.29'" ps="'2*(60+0.29)'" nrd="'0.29/60'" nrs="'0.29/60'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1820 -170 0 1 {name=l49 lab=VSS}
 C {lab_pin.sym} 1820 -200 0 1 {name=l50 lab=VSS}
-T {copy of MN6, sinks what the plates return} 1840 -215 0 0 0.2 0.2 {}
+T {three copies of MN6, sinks what the plates return} 1840 -215 0 0 0.2 0.2 {}
 N 1820 -270 1820 -250 {}
 N 1820 -250 1820 -230 {}
 N 1820 -250 1780 -250 {}

@@ -25,7 +25,7 @@ set yvss 0.0
 set yn 5.5
 set yp 19.9
 set yvdd 25.5
-set xcap 99.32
+set xcap 127.6
 set ycap 13.0
 set xeast [expr {$xcap - 14.0}]
 foreach {net y} {PD 11.0 PDB 11.6 IBIAS 12.2 CASC 12.8 VBNC 13.4 VBP 14.0 VBN 14.6 VCM 15.2 VG 15.8 VCMR 16.4} {
@@ -56,8 +56,9 @@ array set bar {twin -1.13 cascode -1.63 diode -1.63 weak -0.88 common -3.13 foll
 # tail fingers, so that all see the same diffusion stress. MN1 (A) and MN3 (B) are drawn as AB and BA
 # in two diffusions beside their cascode MN2. MP1 (A) and MP2 (B) are drawn as AB and BA about one
 # diffusion of MP3 and MP4, whose fingers lie 1.145 um either side of the reference's centroid.
-# The VCM follower MNF and its gate's replica MNA are drawn alike, as are the sink MN11 and its
-# replica MN6: four fingers in one diffusion each, so that each pair sees the same stress.
+# The VCM follower MNF is three copies of its gate's replica MNA, and the sink MN11 three copies of
+# its replica MN6, each copy four fingers in one diffusion like its replica, so that all see the
+# same stress.
 set nrow {
     MNI nclamp {PDB VSS} PD 0
     MN7 nclamp {IBIAS VSS} PD 0
@@ -71,8 +72,12 @@ set nrow {
     MN9 nclamp {VBNC VSS} PD 0
     MN6 common {VCMR VSS VCMR VSS VCMR} VCMR 0
     MNA follower {VCMR VG VCMR VG VCMR} VG 0
-    MNF follower {VCM VDD VCM VDD VCM} VG 0
-    MN11 common {VCM VSS VCM VSS VCM} VCM 0
+    MNF_1 follower {VCM VDD VCM VDD VCM} VG 0
+    MNF_2 follower {VCM VDD VCM VDD VCM} VG 0
+    MNF_3 follower {VCM VDD VCM VDD VCM} VG 0
+    MN11_1 common {VCM VSS VCM VSS VCM} VCM 0
+    MN11_2 common {VCM VSS VCM VSS VCM} VCM 0
+    MN11_3 common {VCM VSS VCM VSS VCM} VCM 0
     MN12 nclamp {VG VSS} PD 0
     MN10 nclamp {VCM VSS} PD 0
 }
@@ -89,7 +94,7 @@ set prow {
 array set shared {twin {nfet_01v8 1 2} common {nfet_01v8_lvt 5 1} follower {nfet_01v8 5 1} mirror {pfet_01v8 2 2}}
 
 # a diode-connected device joins the strips of its gate net to the gate riser on met2 inside its ring
-array set diode_of {MN4 1 MN5 1 MN6 1 MNA 1 MN11 1}
+array set diode_of {MN4 1 MN5 1 MN6 1 MNA 1 MN11_1 1 MN11_2 1 MN11_3 1}
 
 foreach row {n p} {
     set edge 0.0
