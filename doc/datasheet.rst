@@ -145,26 +145,26 @@ says whether a figure comes from those or from the model.
      - extracted, CI run (decode_0 to decode_3)
    * - Smallest comparator input at a strobe, 32 bin centres, 600 mVpp
      - 21.65
-     - 22.02
-     - 22.16
+     - 22.01
+     - 22.12
      - mV
-     - extracted, CI run (smallest margin_mv of decode_0 to decode_3 at each corner: 22.02 at tt, 22.16 at ss_cold, 21.65 at ff_hot)
+     - extracted, CI run (smallest margin_mv of decode_0 to decode_3 at each corner: 22.01 at tt, 22.12 at ss_cold, 21.65 at ff_hot)
    * - SNDR, 600 mVpp, 62.01 kHz phase tone, worst of ten draws
-     - 30.84
-     - 30.84
-     - 30.85
+     - 30.59
+     - 30.60
+     - 30.60
      - dB
      - model, CI run
    * - SNDR departure from 600 mVpp, 300 to 900 mVpp
-     - 0.26
-     - 0.26
-     - 0.28
+     - 0.78
+     - 0.81
+     - 0.81
      - dB
      - model, CI run
    * - SNDR departure from 600 mVpp, 200 to 900 mVpp
-     - 0.80
-     - 0.80
-     - 0.82
+     - 1.72
+     - 1.72
+     - 1.75
      - dB
      - model, CI run
    * - ERBW
@@ -192,14 +192,14 @@ says whether a figure comes from those or from the model.
      - deg
      - extracted, CI run (agreement)
    * - Model against transistors, thresholds
-     - 0.055
+     - 0.054
      - 0.155
-     - 0.155
+     - 0.169
      - deg
      - model and extracted, CI run
    * - Comparator offset, sigma of 30 samples
      -
-     - 3.26
+     - 2.87
      -
      - mV
      - extracted, CI run (3.43 on the schematic, CI run of fd0941a)
@@ -218,18 +218,18 @@ says whether a figure comes from those or from the model.
    * - Held-pair offset, 600 mVpp, no mismatch
      - 0.001
      - 0.001
-     - 0.030
+     - 0.028
      - mV
      - extracted with diffusion stress, CI run (th_pair_offset, the max at ff_hot)
    * - Held-pair offset, largest of five mismatch samples
-     - 3.95
-     - 3.97
-     - 4.03
+     - 4.19
+     - 4.25
+     - 4.32
      - mV
      - extracted, CI run (model bench, five th_lag samples)
    * - Track-mode lag of the held path
-     - 6.97
-     - 8.06
+     - 6.95
+     - 8.07
      - 9.17
      - ns
      - extracted, CI run (model bench, th_lag)
@@ -247,13 +247,13 @@ says whether a figure comes from those or from the model.
      - extracted, CI run (bbm_gap)
    * - Analog power, converting
      -
-     - 54.95
+     - 56.92
      -
      - uW
      - extracted, CI run (power)
    * - of which bias cell and IBIAS pin
      -
-     - 7.16
+     - 9.13
      -
      - uW
      - extracted, CI run (power)
@@ -271,7 +271,7 @@ says whether a figure comes from those or from the model.
      - extracted, CI run (power)
    * - of which DACs and drives
      -
-     - 2.72
+     - 2.71
      -
      - uW
      - extracted, CI run (power)
@@ -282,11 +282,11 @@ says whether a figure comes from those or from the model.
      - uW
      - routed logic, R14 and CI run
    * - Supply current with PD high
-     - 4.4
-     - 23.8
+     - 4.5
+     - 19.5
      - 1430
      - nA
-     - extracted, R22 (pd_current on the cells of f28cb6f); the max is ff_hot
+     - extracted, R22 (pd_current on the cells of bc66d50); the max is ff_hot
    * - Conversions right after PD falls, supply ramped from zero and PD released 700 ns later
      - 2
      - 2
@@ -301,7 +301,7 @@ says whether a figure comes from those or from the model.
      - first eight
      - extracted, CI run (decode_sleep; startup_sleep holds the first two of wake_sleep)
 
-The CI run is that of 2026-12-24 on a clean clone of commit f28cb6f, whose netlists carry the drawn diffusion stress of every finger. The recorded runs are described
+The CI run is that of 2026-12-24 on a clean clone of commit bc66d50, whose netlists carry the drawn diffusion stress of every finger. The recorded runs are described
 in the recorded runs document. Comparator noise is an estimate from .noise, because ngspice has no
 periodic noise analysis. With the precharge switch open, the latch-node noise is referred to the
 input at each frequency and integrated up to the preamplifier's noise bandwidth gm/(4C), so the
@@ -316,34 +316,34 @@ an offset common to I and Q moves the model's thresholds as it moves the transis
 n + 5 of the ten take each channel's held offset, gain and track-mode lag from fixed-seed mismatch
 sample n of five of the held path, and each draw its own comparator offsets. Each channel is held as
 the input was its own lag before the sampling edge, so the difference between the I and Q lags acts
-on every tone (up to 0.19 ns at tt and 0.59 ns at ss_cold among the five samples). A lag or an
+on every tone (up to 0.11 ns at tt and 0.37 ns at ss_cold among the five samples). A lag or an
 amplitude loss common to I and Q moves no phase, so the ERBW rests on that difference alone. The SNDR
 at 449.7 kHz is within 0.04 dB of its value at 62 kHz on draws 1 to 5, so the ERBW stands at the end
 of the sweep, the highest coherent tone below 500 kHz. The model takes the held reference at the
 first strobe for all three steps and leaves out the follower's settling after the R6 step, which is
-under 0.23 mV at every corner (CI run, th_settle_900mvpp and th_settle_900mvpp_lowv).
+under 0.24 mV at every corner (CI run, th_settle_900mvpp and th_settle_900mvpp_lowv).
 
 Curves
 ------
 
-Codes against input phase, slow ramp at 600 mVpp (model at tt, ``make plots`` on commit f28cb6f):
+Codes against input phase, slow ramp at 600 mVpp (model at tt, ``make plots`` on commit bc66d50):
 
 .. image:: plot_codes.png
 
-Spectrum of the phase at 600 mVpp, 62.01 kHz tone, 2048 points, first offset draw (model at tt, ``make plots`` on commit f28cb6f):
+Spectrum of the phase at 600 mVpp, 62.01 kHz tone, 2048 points, first offset draw (model at tt, ``make plots`` on commit bc66d50):
 
 .. image:: plot_spectrum.png
 
-SNDR against input amplitude, 62.01 kHz tone (model, ``make plots`` on commit f28cb6f):
+SNDR against input amplitude, 62.01 kHz tone (model, ``make plots`` on commit bc66d50):
 
 .. image:: plot_sndr_amplitude.png
 
-SNDR against phase tone frequency, 600 mVpp (model, ``make plots`` on commit f28cb6f):
+SNDR against phase tone frequency, 600 mVpp (model, ``make plots`` on commit bc66d50):
 
 .. image:: plot_sndr_frequency.png
 
 Layouts, each from one Magic script in ``layout/``: the DAC array (76.2 um by 77.7 um), the
-comparator (46.1 um by 26.2 um), the track-and-hold (59.0 um by 58.6 um), the bias cell (113.8 um by
+comparator (46.1 um by 26.2 um), the track-and-hold (59.0 um by 58.6 um), the bias cell (142.0 um by
 26.0 um) and the DAC drive (108.4 um by 6.6 um):
 
 .. image:: khuphase_dac_layout.png

@@ -93,8 +93,9 @@ drain voltage as the sinks. The branches to the blocks are simple mirrors, becau
 each branch would take the headroom that the low follower outputs and the comparator tail at
 VCM do not have at ss_cold. Phase-gated enables switch the sinks and tails, and decoupling on VBP
 and VBN holds the lines when they switch. VCM is set by an LVT diode in weak inversion and driven
-by a source follower whose gate stands one nfet_01v8 Vgs above a replica of that diode, with a copy
-of the diode as its sink. It sources the reset charge as readily as it sinks it, which the first
+by a source follower whose gate stands one nfet_01v8 Vgs above a replica of that diode. The
+follower is three copies of the replica's upper device and carries 1.5 uA into three copies of the
+diode, its sink. It sources the reset charge as readily as it sinks it, which the first
 reset after a long power-down needs: the top plates have leaked to 0 V, and the sinks pull their
 bottom plates down by about 0.5 V as they turn on (failure note on the top plates and VCM after a
 long power-down). After PD falls the control waits 24 cycles for the bias

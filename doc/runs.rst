@@ -1300,71 +1300,152 @@ and ss_cold_low_rc, 1.55 ns at ff_hot_lowv and ff_lowv_high_rc and 1.15 ns at ff
 the gap is 1.65 ns where a cross bit rises, 3.8 ns where it falls, 5.85 ns where SMP falls at R5 and
 1.25 ns where it rises, and at ss_cold 1.7, 6.6, 10.7 and 1.1 ns.
 
-R22 A long power-down, before and after the VCM follower
---------------------------------------------------------
+R22 A long power-down, and the VCM follower
+-------------------------------------------
 
 The decks decode_sleep and wake_sleep start with the supply steady and PD high at the operating
 point, the state that a long power-down leaves, and read the first eight conversions after PD falls
-(``signoff sim signoff/khuphase.toml BENCH --corner CORNER`` on the extracted cells). On the cells of
-commit 0d6ebeb:
+(``signoff sim signoff/khuphase.toml BENCH --corner CORNER`` on the extracted cells; the crossing
+corners through the configuration that ``make crossings`` writes). Three states of the bias cell
+were run: that of commit 0d6ebeb (VCM from one LVT diode fed by 0.5 uA), a follower of one copy of
+its replica (commit f28cb6f) and the follower of three copies (commit bc66d50).
 
 .. list-table::
    :header-rows: 1
 
    * - Run
-     - tt
-     - ss_cold
-     - ff_hot
-   * - decode_sleep, codes right of eight
-     - 4
-     - 5
-     - 4 (7 7 7 7 4 5 6 7)
-   * - wake_sleep, codes read (expected 5 14 23 0 9 18 27 4)
-     - 7 15 19 2 9 18 27 4
+     - 0d6ebeb
+     - one copy
+     - three copies
+   * - decode_sleep, codes right of eight, tt / ss_cold / ff_hot
+     - 4 / 5 / 4
+     - 8 / 8 / 8
+     - 8 / 8 / 8
+   * - decode_sleep margin_mv, tt / ss_cold / ff_hot
+     - 22.14 / 22.05 / 21.70
+     - 22.09 / 22.24 / 21.70
+     - 22.08 / 22.22 / 21.71
+   * - wake_sleep, codes right of eight, tt / ss_cold / ff_hot
+     - 4 (7 15 19 2 9 18 27 4) at tt
+     - 8 / 8 / 8
+     - 8 / 8 / 8
+   * - decode_sleep at ss_cold_nominal_rc, ff_hot_lowv, ss_cold_low_rc, ff_hot_high_rc
      -
+     - 8 each
+     - 8 each
+   * - decode_sleep at ff_lowv_high_rc
      -
+     - 6 (2 2 2 3 4 5 6 7)
+     - 8
+   * - wake at the five crossing corners
+     -
+     - 2 each
+     - 2 each
+   * - power (uW), tt
+     - 53.98 (CI run of 82f059f)
+     - 54.953
+     - 56.915
+   * - pd_current idd_pd_na, tt / ss_cold / ff_hot
+     -
+     - 23.8 / 4.4 / 1430.1
+     - 19.5 / 4.5 / 1430.3
 
-A probe of the tt run (the deck with VCM, the top plates and the held nodes saved) showed the held
-nodes at 1.285 V in power-down, falling to 0.765 V when the sinks turn on at R0, and VCM at -0.259 V
-during the first reset, then -0.083, 0.010, 0.104, 0.200, 0.294 and 0.360 V at 3, 4, 5, 6, 7 and 8
-us. On the cells of commit f28cb6f, with the VCM follower:
+With the follower of three copies decode_sleep also read 8 of 8 at 300 mVpp (margin 11.06 mV) and
+900 mVpp (33.13 mV) at tt, at ff with -40 C and 1.62 V (22.12 mV), and in two fixed-seed mismatch
+samples at tt (``--samples 2``, 20.65 and 21.92 mV). The decks at 300 and 900 mVpp were copies of decode_sleep with their own
+amplitude, and the corner ff, -40 C, 1.62 V was added in a configuration in ``build/`` for these
+runs. bias_wake read at most 3e-5 % at the three corners, with VCM at 0.3916, 0.4706 and 0.3223 V.
+With the bias cell of 0d6ebeb in the cells of f28cb6f, pd_current at ff_hot read 1443.8 nA, so the
+follower adds no power-down current.
+
+Probes of the decode_sleep deck (VCM, the top plates and the held nodes saved; ngspice by hand on
+the deck that signoff wrote, no mismatch). At tt on 0d6ebeb the held nodes sat at 1.285 V in
+power-down and fell to 0.765 V when the sinks turned on at R0, and VCM read -0.259 V during the
+first reset, then -0.083, 0.010, 0.104, 0.200, 0.294 and 0.360 V at 3, 4, 5, 6, 7 and 8 us. At
+tt with three copies, VCM falls to 0.268 V during the first reset and stands at 0.339 V when it
+opens, against 0.371 V at the later resets' opening and 0.381 V between resets. At ff_lowv_high_rc:
 
 .. list-table::
    :header-rows: 1
 
-   * - Run
-     - tt
-     - ss_cold
-     - ff_hot
-   * - decode_sleep, codes right of eight (margin_mv)
-     - 8 (22.09)
-     - 8 (22.24)
-     - 8 (21.70)
-   * - wake_sleep, codes right of eight
-     - 8
-     - 8
-     - 8
-   * - pd_current idd_pd_na
-     - 23.8
-     - 4.4
-     - 1430.1
+   * - Bias cell
+     - VCM at the first reset's opening (V)
+     - at the later ones (V)
+     - DAC_Q common mode at F6, conversions 1 / 2 / 8 (V)
+     - codes
+   * - one copy, drawn
+     - 0.232
+     - 0.285
+     - 0.239 / 0.291 / 0.298
+     - 2 2 2 3 4 5 6 7
+   * - one copy and a 15 um MIM square on VG, netlist edited
+     - 0.224
+     - 0.283
+     - 0.232 / 0.288 / 0.296
+     - 2 2 2 3 4 5 6 7
+   * - one copy and a second 1.25 pF on VCM, netlist edited
+     - 0.228
+     - 0.291
+     - 0.236 / 0.294 / 0.304
+     - 2 1 2 3 4 5 6 7
+   * - two copies, netlist edited
+     - 0.256
+     - 0.289
+     - 0.263 / 0.300 / 0.301
+     - right
+   * - three copies, netlist edited
+     - 0.267
+     - 0.292
+     - 0.274 / 0.304 / 0.304
+     - right
+   * - four copies, netlist edited
+     - 0.275
+     - 0.295
+     - 0.282 / 0.307 / 0.306
+     - right
+   * - three copies, drawn
+     - 0.266
+     - 0.291
+     - 0.272 / 0.303 / 0.303
+     - right
 
-decode_sleep also read 8 of 8 at 300 mVpp (margin 11.06 mV) and 900 mVpp (33.14 mV) at tt, at ff
-with -40 C and 1.62 V (22.13 mV), and in two fixed-seed mismatch samples at tt (``--samples 2``,
-19.36 and 20.09 mV); the three decks were copies of decode_sleep with their own amplitude and a
-configuration with that corner, written in ``build/`` for these runs. The same probe at tt found
-VCM at 0.238 V at its lowest during the first reset and at 0.310 V when the reset opened, against
-0.360 V in the later conversions and 0.384 V between resets. With the old bias cell in place of
-the new, pd_current at ff_hot read 1443.8 nA, so the follower adds no power-down current. bias_wake
-read 3e-5 % at tt, with VCM at 0.3916 V (0.383 V in the probe of the old cells), and power 54.953 uW
-(53.98 before).
+With one copy the comparator of DAC_Q kept its F5 decision at F6 of the first conversion with 73.7
+mV at its input: 20 ns into the strobe its latch nodes stood at 0.701 and 0.552 V, where the same
+input at 0.323 V of common mode in decode_0 (supply ramped) had them at 0.778 and 0.316 V. In the
+second conversion 21.9 mV at 0.291 V failed alike, and 21.9 mV at 0.302 V in decode_0 resolved
+late in the strobe. Found, not mended: at this corner the DAC comparators regenerate slowly at the
+common mode that VCM sets (about 0.30 V at F6 in steady conversion), and the comparator's
+decision-time row (comp_cm) is taken at 0.45 and 0.85 V only.
 
-The CI run of f28cb6f took 4360.8 CPU s over its configurations (756 s in all), with the six runs
-of decode_sleep and startup_sleep (one decode_sleep run at tt took 62 CPU s, ngspice by hand on the
-deck that signoff wrote). The CI of ec76de3 was not run again in this session. In that
-run the figures that come from fixed-seed mismatch samples moved: comp_offset 3.257 mV (3.048
-before), the largest held-pair offset of the model's five samples 3.97 mV at tt (2.56), the
-model's comparator sigma from its five samples 1.67 mV, and with them sndr 30.840 dB and
-sndr_range 0.263 dB at tt (30.651 and 0.949). The nominal figures did not move (comp_systematic
-0.034 mV, sndr_typical 30.978 dB), which points to the samples' draws. How the
-bias cell's new devices moved the draws of the other cells was not traced.
+The CI runs of f28cb6f and bc66d50 took 4360.8 and 4635.2 CPU s over their configurations (756 and
+795 s in all), with the six runs of decode_sleep and startup_sleep (one decode_sleep run at tt took
+62 CPU s, ngspice by hand on the deck that signoff wrote). The CI of ec76de3 was not run again in
+this session. In both runs the figures that come from fixed-seed mismatch samples moved against the
+CI run of 82f059f, while the nominal ones did not (comp_systematic 0.034 mV, sndr_typical 30.978 dB
+in all three), which points to the samples' draws:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, tt
+     - 82f059f
+     - f28cb6f
+     - bc66d50
+   * - comp_offset, sigma of 30 samples (mV)
+     - 3.048
+     - 3.257
+     - 2.868
+   * - largest held-pair offset of the model's five samples (mV)
+     - 2.56
+     - 3.97
+     - 4.25
+   * - sndr (dB)
+     - 30.651
+     - 30.840
+     - 30.601
+   * - sndr_range (dB)
+     - 0.949
+     - 0.263
+     - 0.814
+
+How the bias cell's new devices moved the draws of the other cells was not traced.

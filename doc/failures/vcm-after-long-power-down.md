@@ -2,7 +2,7 @@
 
 ## Failure
 
-Every whole-converter deck ramped the supply from zero and released PD 150 to 700 ns later. The ramp couples the DAC top plates up with their bottom plates, so no run started from the state that a long power-down leaves. With the supply steady and PD high at the operating point, the first conversions after PD falls were wrong with VALID high: decode_sleep (bin centres 0 to 7 at 600 mVpp) read 4, 5 and 4 codes right of eight at tt, ss_cold and ff_hot (7 7 7 7 4 5 6 7 at ff_hot), and wake_sleep read 7 15 19 2 for 5 14 23 0 at tt. From the sixth conversion on every code was right.
+Every whole-converter deck ramped the supply from zero and released PD 150 to 700 ns later. The ramp couples the DAC top plates up with their bottom plates, so no run started from the state that a long power-down leaves. With the supply steady and PD high at the operating point, the first conversions after PD falls were wrong with VALID high: decode_sleep (bin centres 0 to 7 at 600 mVpp) read 4, 5 and 4 codes right of eight at tt, ss_cold and ff_hot (7 7 7 7 4 5 6 7 at ff_hot), and wake_sleep read 7 15 19 2 for 5 14 23 0 at tt. At ff_hot every code from the fifth conversion on was right.
 
 ## Cause
 
