@@ -34,16 +34,16 @@ foreach {net y} {PD 11.0 PDB 11.6 IBIAS 12.2 CASC 12.8 VBNC 13.4 VBP 14.0 VBN 14
 
 # kit cell offsets from the origin (half width of the ring, stripe places, stripe ends, gate pad centre, ring bar)
 # The nfet diffusion is centred 0.155 below the origin and the pfet diffusion 0.18 above it.
-array set ring {twin 2.945 cascode 1.3 diode 1.8 weak 4.8 common 3.235 follower 3.235 ndecap 4.8 nclamp 0.875
-                mirror 2.945 pdecap 4.8 pclamp 0.875 inverter 0.875}
+array set ring {twin 2.945 cascode 1.3 diode 1.8 weak 4.8 common 3.235 follower 3.235 ndecap 4.8
+                nclamp 0.875 mirror 2.945 pdecap 4.8 pclamp 0.875 inverter 0.875}
 array set stripes {twin {-2.29 0 2.29} cascode {-0.645 0.645} diode {-1.145 1.145}
                    weak {-4.145 4.145} common {-2.58 -1.29 0 1.29 2.58} follower {-2.58 -1.29 0 1.29 2.58}
                    ndecap {-4.145 4.145}
                    nclamp {-0.22 0.22} mirror {-2.29 0 2.29} pdecap {-4.145 4.145}
                    pclamp {-0.22 0.22} inverter {-0.22 0.22}}
 array set ends {twin {-0.655 0.345} cascode {-1.155 0.845} diode {-1.155 0.845} weak {-0.405 0.095}
-                common {-2.655 2.345} follower {-2.655 2.345} ndecap {-4.155 3.845} nclamp {-0.365 0.055} mirror {-0.82 1.18}
-                pdecap {-3.82 4.18} pclamp {-0.03 0.39} inverter {-0.24 0.6}}
+                common {-2.655 2.345} follower {-2.655 2.345} ndecap {-4.155 3.845} nclamp {-0.365 0.055}
+                mirror {-0.82 1.18} pdecap {-3.82 4.18} pclamp {-0.03 0.39} inverter {-0.24 0.6}}
 array set pad {twin 0.62 cascode 1.12 diode 1.12 weak 0.37 common 2.62 follower 2.62 ndecap 4.12 nclamp 0.33
                mirror -1.14 pdecap -4.14 pclamp -0.35 inverter -0.56}
 array set padspan {twin 2.125 common 2.415 follower 2.415 mirror 2.125}
