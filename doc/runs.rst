@@ -1417,10 +1417,12 @@ late in the strobe. Found, not mended: at this corner the DAC comparators regene
 common mode that VCM sets (about 0.30 V at F6 in steady conversion), and the comparator's
 decision-time row (comp_cm) is taken at 0.45 and 0.85 V only.
 
-The CI runs of f28cb6f and bc66d50 took 4360.8 and 4635.2 CPU s over their configurations (756 and
-795 s in all), with the six runs of decode_sleep and startup_sleep (one decode_sleep run at tt took
-62 CPU s, ngspice by hand on the deck that signoff wrote). The CI of ec76de3 was not run again in
-this session. In both runs the figures that come from fixed-seed mismatch samples moved against the
+The CI runs of f28cb6f, bc66d50 and f785527 (documents and a rewrapped layout script after bc66d50,
+the same figures) took 4360.8, 4635.2 and 4501.9 CPU s over their configurations (756, 795 and 780 s
+in all), with the six runs of decode_sleep and startup_sleep (one decode_sleep run at tt took 62 CPU
+s, ngspice by hand on the deck that signoff wrote). The CI of ec76de3, run on a clean clone on the
+same machine after them in the same session, took 5718.2 CPU s (870 s in all; khuphase 5229.8), so
+the three take 76 %, 81 % and 79 % of it, against the aim of 65 %. In both runs the figures that come from fixed-seed mismatch samples moved against the
 CI run of 82f059f, while the nominal ones did not (comp_systematic 0.034 mV, sndr_typical 30.978 dB
 in all three), which points to the samples' draws:
 

@@ -114,7 +114,7 @@ The logic bench (`benches/logic.tcl`) runs the control around the model with the
 | khuphase | 550.1 | 3912.0 |
 | all | | 4635.2 |
 
-These are the sign-off runs of the CI run above, with the six whole-converter runs of decode_sleep and startup_sleep. The CI of commit ec76de3, run on a clean clone on the same machine on 2026-12-23, took 5104.3 and 5708.1 CPU s over its configurations, so this run takes 91 % and 81 % of those two, in runs not paired in one session, against the aim of 65 % (recorded runs R21 and R22, pending list). The same code varies by about 12 % in CPU seconds from run to run on this machine. Hosts differ about three times in speed a core: the CI of ec76de3 took 4,508 CPU s on the host where it was submitted and 14,110 CPU s on another. On 2 cores of a host like this one, or like the faster one, CI needs about 40 to 45 minutes; on 2 cores of the slower kind about 110 minutes (4,635 x 14,110 / 5,104 CPU s over two cores, with the build and tests), just inside CI's 2-hour limit and with no room for the 6-bit variant. 4 cores of the slower kind need about 55 minutes.
+These are the sign-off runs of the CI run above, with the six whole-converter runs of decode_sleep and startup_sleep. The CI of commit ec76de3, run on a clean clone on the same machine, took 5718.2 CPU s over its configurations on 2026-12-24 in the same session as this run, which takes 81 % of it, against the aim of 65 % (5104.3 and 5708.1 CPU s on 2026-12-23; recorded runs R21 and R22, pending list). The same code varies by about 12 % in CPU seconds from run to run on this machine. Hosts differ about three times in speed a core: the CI of ec76de3 took 4,508 CPU s on the host where it was submitted and 14,110 CPU s on another. On 2 cores of a host like this one, or like the faster one, CI needs about 40 to 45 minutes; on 2 cores of the slower kind about 110 minutes (4,635 x 14,110 / 5,104 CPU s over two cores, with the build and tests), just inside CI's 2-hour limit and with no room for the 6-bit variant. 4 cores of the slower kind need about 55 minutes.
 
 ## Use
 
