@@ -1357,6 +1357,10 @@ amplitude, and the corner ff, -40 C, 1.62 V was added in a configuration in ``bu
 runs. bias_wake read at most 3e-5 % at the three corners, with VCM at 0.3916, 0.4706 and 0.3223 V.
 With the bias cell of 0d6ebeb in the cells of f28cb6f, pd_current at ff_hot read 1443.8 nA, so the
 follower adds no power-down current.
+In the stress netlist of the drawn bias cell (``build/stress/khuphase_bias.spice``), each of the
+three copies of MNA in MNF and of MN6 in MN11 has its four fingers at sa = 0.29, 1.58, 2.87 and
+4.16 um (sb the remainder), the same set as its replica, so the follower and sink see their
+replicas' diffusion stress.
 
 Probes of the decode_sleep deck (VCM, the top plates and the held nodes saved; ngspice by hand on
 the deck that signoff wrote, no mismatch). At tt on 0d6ebeb the held nodes sat at 1.285 V in
