@@ -33,7 +33,6 @@ proc decide_transistor {folder ratio degrees} {
 .param period=83.333n t0=1u
 vdd vdd 0 pwl(0 0 100n {vdd})
 ibias 0 ibias 1u
-rbias ibias 0 10meg
 
 vip ip_src 0 {1.2 + $i_pin}
 vin in_src 0 {1.2 - $i_pin}

@@ -10,7 +10,6 @@ vpd pdsrc 0 pwl(0 {vdd} {tpd} {vdd} {tpd+1n} 0)
 rpd pdsrc pd 50
 
 ibias vdd ibias 1u
-rbias vdd ibias 10meg
 xdut vdd vss ibias pd vbn vbp vcm khuphase_bias
 
 * both track-and-holds on vbn, tracking and sinks off, inputs at the mixers' common mode

@@ -8,7 +8,6 @@ vgnd vss 0 0
 
 * bias from its own cell
 ibias 0 ibias 1u
-rbias ibias 0 10meg
 vpd pd 0 0
 xbias vdd vss ibias pd vbn vbp vcm khuphase_bias
 

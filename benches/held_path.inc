@@ -33,7 +33,6 @@ rrefb refbdrv refb 50
 
 * bias from its own cell
 ibias vdd ibias 1u
-rbias vdd ibias 10meg
 vpd pd 0 0
 xbias vdd vss ibias pd vbn vbp vcm khuphase_bias
 

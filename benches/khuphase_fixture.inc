@@ -7,7 +7,6 @@
 * supply ramped from vstart, zero unless a deck starts from a steady supply
 vdd vdd 0 pwl(0 {vstart} {tramp} {vdd})
 iref 0 ibias 1u
-rref ibias 0 10meg
 
 * clock and power-down through 50 Ohm with 1 ns edges
 vclk clk_src 0 pulse(0 {vdd} {period/2} 1n 1n {period/2-1n} {period})

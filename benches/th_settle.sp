@@ -21,7 +21,6 @@ rtrack trackdrv track 50
 renable endrv en 50
 
 ibias vdd ibias 1u
-rbias vdd ibias 10meg
 vpd pd 0 0
 xbias vdd vss ibias pd vbn vbp vcm khuphase_bias
 
