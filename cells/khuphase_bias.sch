@@ -31,7 +31,7 @@ C {lab_wire.sym} 80 -420 0 0 {name=l5 lab=PDB}
 T {IBIAS low-voltage cascode input} 200 -620 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -300 0 0 {name=MN2 L=1 W=2 nf=1 mult=1 ad="'2*0.29'" pd="'2*(2+0.29)'" as="'2*0.29'" ps="'2*(2+0.29)'" nrd="'0.29/2'" nrs="'0.29/2'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -300 0 1 {name=l6 lab=VSS}
-T {cascode, keeps MN1 near 0.2 V like the sinks} 340 -345 0 0 0.2 0.2 {}
+T {cascode, gate on VG: MN1 at 0.26 V, MN2 saturated} 340 -345 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -200 0 0 {name=MN1 L=2 W=2 nf=1 mult=1 ad="'2*0.29'" pd="'2*(2+0.29)'" as="'2*0.29'" ps="'2*(2+0.29)'" nrd="'0.29/2'" nrs="'0.29/2'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -170 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} 320 -200 0 1 {name=l8 lab=VSS}
@@ -51,6 +51,9 @@ N 560 -130 560 -200 {}
 N 560 -200 580 -200 {}
 N 260 -300 280 -300 {}
 N 260 -250 260 -300 {}
+N 260 -250 1400 -250 {}
+N 1400 -250 1400 -350 {}
+N 1400 -350 1480 -350 {}
 T {pmos reference} 560 -620 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -400 0 0 {name=MP1 L=2 W=4 nf=1 mult=1 ad="'4*0.29'" pd="'2*(4+0.29)'" as="'4*0.29'" ps="'2*(4+0.29)'" nrd="'0.29/4'" nrs="'0.29/4'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -430 0 1 {name=l10 lab=VDD}
@@ -89,25 +92,13 @@ N 920 -280 960 -280 {}
 N 960 -280 960 -90 {}
 N 960 -90 960 60 {}
 N 960 60 960 120 {}
-T {cascode gate} 1160 -620 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -400 0 0 {name=MP3 L=2 W=2 nf=1 mult=1 ad="'2*0.29'" pd="'2*(2+0.29)'" as="'2*0.29'" ps="'2*(2+0.29)'" nrd="'0.29/2'" nrs="'0.29/2'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {dummy finger} 1160 -620 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -400 0 0 {name=MPD L=2 W=2 nf=1 mult=1 ad="'2*0.29'" pd="'2*(2+0.29)'" as="'2*0.29'" ps="'2*(2+0.29)'" nrd="'0.29/2'" nrs="'0.29/2'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 -430 0 1 {name=l18 lab=VDD}
 C {lab_pin.sym} 1220 -400 0 1 {name=l19 lab=VDD}
-T {half unit, 0.5 uA} 1240 -415 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1220 -370 0 1 {name=l53 lab=VDD}
+T {drain on VDD: keeps MP4 in the stress of the reference} 1240 -415 0 0 0.2 0.2 {}
 N 1180 -470 1180 -400 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 -200 0 0 {name=MN5 L=8 W=0.5 nf=1 mult=1 ad="'0.5*0.29'" pd="'2*(0.5+0.29)'" as="'0.5*0.29'" ps="'2*(0.5+0.29)'" nrd="'0.29/0.5'" nrs="'0.29/0.5'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 -170 0 1 {name=l20 lab=VSS}
-C {lab_pin.sym} 1220 -200 0 1 {name=l21 lab=VSS}
-T {weak device, VBNC about 0.18 V above VBN} 1240 -215 0 0 0.2 0.2 {}
-N 1220 -370 1220 -280 {}
-N 1220 -280 1220 -230 {}
-N 1180 -200 1180 -250 {}
-N 1180 -250 1180 -280 {}
-N 1180 -280 1220 -280 {}
-N 1220 -280 1260 -280 {}
-N 1260 -280 1260 -90 {}
-N 1180 -250 260 -250 {}
-C {lab_wire.sym} 700 -250 0 0 {name=l22 lab=VBNC}
 T {top-plate common mode} 1460 -620 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 -400 0 0 {name=MP4 L=2 W=2 nf=1 mult=1 ad="'2*0.29'" pd="'2*(2+0.29)'" as="'2*0.29'" ps="'2*(2+0.29)'" nrd="'0.29/2'" nrs="'0.29/2'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 -430 0 1 {name=l23 lab=VDD}
@@ -120,7 +111,7 @@ C {lab_pin.sym} 1520 -200 0 1 {name=l26 lab=VSS}
 T {replica of the VCM sink; wide lvt in weak inversion, 0.46 V at ss_cold} 1540 -215 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 -300 0 0 {name=MNA L=1 W=20 nf=1 mult=1 ad="'20*0.29'" pd="'2*(20+0.29)'" as="'20*0.29'" ps="'2*(20+0.29)'" nrd="'0.29/20'" nrs="'0.29/20'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 -300 0 1 {name=l44 lab=VSS}
-T {follower gate, one Vgs above the replica} 1540 -315 0 0 0.2 0.2 {}
+T {gate of the follower and the cascode, one Vgs above the replica} 1540 -315 0 0 0.2 0.2 {}
 N 1520 -370 1520 -350 {}
 N 1520 -350 1520 -330 {}
 N 1520 -350 1480 -350 {}
@@ -164,10 +155,6 @@ C {sky130_fd_pr/nfet_01v8.sym} 1040 -60 0 0 {name=MN8 L=0.15 W=0.42 nf=1 mult=1 
 C {lab_pin.sym} 1060 -30 0 1 {name=l31 lab=VSS}
 C {lab_pin.sym} 1060 -60 0 1 {name=l32 lab=VSS}
 N 960 -90 1060 -90 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 -60 0 0 {name=MN9 L=0.15 W=0.42 nf=1 mult=1 ad="'0.42*0.29'" pd="'2*(0.42+0.29)'" as="'0.42*0.29'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1320 -30 0 1 {name=l33 lab=VSS}
-C {lab_pin.sym} 1320 -60 0 1 {name=l34 lab=VSS}
-N 1260 -90 1320 -90 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1640 -60 0 0 {name=MN10 L=0.15 W=0.42 nf=1 mult=1 ad="'0.42*0.29'" pd="'2*(0.42+0.29)'" as="'0.42*0.29'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1660 -30 0 1 {name=l35 lab=VSS}
 C {lab_pin.sym} 1660 -60 0 1 {name=l36 lab=VSS}
@@ -185,7 +172,6 @@ N 1960 -350 1960 -90 {}
 N 1920 -60 1920 0 {}
 N 130 -60 130 0 {}
 N 1020 -60 1020 0 {}
-N 1280 -60 1280 0 {}
 N 1620 -60 1620 0 {}
 T {decoupling} 860 180 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 -540 0 0 {name=MC2 L=8 W=8 nf=1 mult=1 ad="'8*0.29'" pd="'2*(8+0.29)'" as="'8*0.29'" ps="'2*(8+0.29)'" nrd="'0.29/8'" nrs="'0.29/8'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}

@@ -6,7 +6,6 @@ set pfet {sky130::sky130_fd_pr__pfet_01v8}
 set cell(twin) [device nfet_01v8 w 1 l 2 nf 2 botc 0 viagb 100]
 set cell(cascode) [device nfet_01v8 w 2 l 1 botc 0 viagb 100]
 set cell(diode) [device nfet_01v8 w 2 l 2 botc 0 viagb 100]
-set cell(weak) [device nfet_01v8 w 0.5 l 8 botc 0 viagb 100]
 set cell(common) [device nfet_01v8_lvt w 5 l 1 nf 4 botc 0 viagb 100]
 set cell(follower) [device nfet_01v8 w 5 l 1 nf 4 botc 0 viagb 100]
 set cell(ndecap) [device nfet_01v8 w 8 l 8 botc 0 viagb 100]
@@ -25,51 +24,48 @@ set yvss 0.0
 set yn 5.5
 set yp 19.9
 set yvdd 25.5
-set xcap 127.6
 set ycap 13.0
-set xeast [expr {$xcap - 14.0}]
-foreach {net y} {PD 11.0 PDB 11.6 IBIAS 12.2 CASC 12.8 VBNC 13.4 VBP 14.0 VBN 14.6 VCM 15.2 VG 15.8 VCMR 16.4} {
+foreach {net y} {PD 11.0 PDB 11.6 IBIAS 12.2 CASC 12.8 VBP 14.0 VBN 14.6 VCM 15.2 VG 15.8 VCMR 16.4} {
     set track($net) $y
 }
 
 # kit cell offsets from the origin (half width of the ring, stripe places, stripe ends, gate pad centre, ring bar)
 # The nfet diffusion is centred 0.155 below the origin and the pfet diffusion 0.18 above it.
-array set ring {twin 2.945 cascode 1.3 diode 1.8 weak 4.8 common 3.235 follower 3.235 ndecap 4.8
+array set ring {twin 2.945 cascode 1.3 diode 1.8 common 3.235 follower 3.235 ndecap 4.8
                 nclamp 0.875 mirror 2.945 pdecap 4.8 pclamp 0.875 inverter 0.875}
 array set stripes {twin {-2.29 0 2.29} cascode {-0.645 0.645} diode {-1.145 1.145}
-                   weak {-4.145 4.145} common {-2.58 -1.29 0 1.29 2.58} follower {-2.58 -1.29 0 1.29 2.58}
+                   common {-2.58 -1.29 0 1.29 2.58} follower {-2.58 -1.29 0 1.29 2.58}
                    ndecap {-4.145 4.145}
                    nclamp {-0.22 0.22} mirror {-2.29 0 2.29} pdecap {-4.145 4.145}
                    pclamp {-0.22 0.22} inverter {-0.22 0.22}}
-array set ends {twin {-0.655 0.345} cascode {-1.155 0.845} diode {-1.155 0.845} weak {-0.405 0.095}
+array set ends {twin {-0.655 0.345} cascode {-1.155 0.845} diode {-1.155 0.845}
                 common {-2.655 2.345} follower {-2.655 2.345} ndecap {-4.155 3.845} nclamp {-0.365 0.055}
                 mirror {-0.82 1.18} pdecap {-3.82 4.18} pclamp {-0.03 0.39} inverter {-0.24 0.6}}
-array set pad {twin 0.62 cascode 1.12 diode 1.12 weak 0.37 common 2.62 follower 2.62 ndecap 4.12 nclamp 0.33
+array set pad {twin 0.62 cascode 1.12 diode 1.12 common 2.62 follower 2.62 ndecap 4.12 nclamp 0.33
                mirror -1.14 pdecap -4.14 pclamp -0.35 inverter -0.56}
 array set padspan {twin 2.125 common 2.415 follower 2.415 mirror 2.125}
-array set bar {twin -1.13 cascode -1.63 diode -1.63 weak -0.88 common -3.13 follower -3.13 ndecap -4.63
+array set bar {twin -1.13 cascode -1.63 diode -1.63 common -3.13 follower -3.13 ndecap -4.63
                nclamp -0.84 mirror 1.655 pdecap 4.655 pclamp 0.865 inverter 1.075}
 
 # each row: device, kind, net of every stripe from the west (VSS and VDD strapped to the ring), gate net,
 # and the place of the gate riser from the device centre
-# Each finger of MN1, MN3 and MP1 to MP4 has one open end and one shared strip, like the comparator's
+# Each finger of MN1, MN3, MP1, MP2 and MP4 has one open end and one shared strip, like the comparator's
 # tail fingers, so that all see the same diffusion stress. MN1 (A) and MN3 (B) are drawn as AB and BA
 # in two diffusions beside their cascode MN2. MP1 (A) and MP2 (B) are drawn as AB and BA about one
-# diffusion of MP3 and MP4, whose fingers lie 1.145 um either side of the reference's centroid.
+# diffusion of MP4 and a dummy finger (drain on VDD), which lie 1.145 um either side of the
+# reference's centroid, so that MP4's finger sees the reference's stress.
 # The VCM follower MNF is three copies of its gate's replica MNA, and the sink MN11 three copies of
 # its replica MN6, each copy four fingers in one diffusion like its replica, so that all see the
 # same stress.
 set nrow {
     MNI nclamp {PDB VSS} PD 0
     MN7 nclamp {IBIAS VSS} PD 0
-    MN2 cascode {IBIAS CASC} VBNC 0
+    MN2 cascode {IBIAS CASC} VG 0
     MN1_MN3 twin {CASC VSS VBP} IBIAS -1.145
     MN3_MN1 twin {VBP VSS CASC} IBIAS 1.145
     MN4 diode {VBN VSS} VBN 0
     MN8 nclamp {VBN VSS} PD 0
     MC1 ndecap {VSS VSS} VBN 0
-    MN5 weak {VBNC VSS} VBNC 0
-    MN9 nclamp {VBNC VSS} PD 0
     MN6 common {VCMR VSS VCMR VSS VCMR} VCMR 0
     MNA follower {VCMR VG VCMR VG VCMR} VG 0
     MNF_1 follower {VCM VDD VCM VDD VCM} VG 0
@@ -85,7 +81,7 @@ set prow {
     MPI inverter {PDB VDD} PD 0
     MP5 pclamp {VBP VDD} PDB 0
     MP1_MP2 mirror {VBP VDD VBN} VBP 0
-    MP3_MP4 mirror {VBNC VDD VG} VBP 0
+    MPD_MP4 mirror {VDD VDD VG} VBP 0
     MP2_MP1 mirror {VBN VDD VBP} VBP 0
     MC2 pdecap {VDD VDD} VBP 1.0
 }
@@ -94,7 +90,7 @@ set prow {
 array set shared {twin {nfet_01v8 1 2} common {nfet_01v8_lvt 5 1} follower {nfet_01v8 5 1} mirror {pfet_01v8 2 2}}
 
 # a diode-connected device joins the strips of its gate net to the gate riser on met2 inside its ring
-array set diode_of {MN4 1 MN5 1 MN6 1 MNA 1 MN11_1 1 MN11_2 1 MN11_3 1}
+array set diode_of {MN4 1 MN6 1 MNA 1 MN11_1 1 MN11_2 1 MN11_3 1}
 
 foreach row {n p} {
     set edge 0.0
@@ -158,8 +154,13 @@ foreach row {n p} {
 }
 rect nwell -0.3 [expr {$yp - 2.0}] [expr {$xright(MC2) + 0.2}] [expr {$yp + 2.0}]
 
+# the vcm capacitor east of the rows: its link to the VCM track 1.255 um east of MN10's ring, the
+# VBP and VBN ports 1.5 um east of the link
+set xlink [expr {$xright(MN10) + 1.255}]
+set xcap [expr {$xlink + 15.5}]
+set xeast [expr {$xlink + 1.5}]
+
 # rails, and each track from its first connection to its last, the ports' tracks out to the edges
-set xlink [expr {$xcap - 15.5}]
 hline m2 $west [expr {$xcap + 12.0}] $yvss 0.5
 hline m2 $west [expr {max($xright(MC2), $xvdd + 3.0)}] $yvdd 0.5
 foreach net {PD IBIAS} {lappend reach($net) $west}
