@@ -59,7 +59,7 @@ Pins
      - 12 MHz, twelve cycles a conversion
    * - IBIAS
      - input
-     - 1 uA into the pin, which sits at 0.64 V at tt
+     - 1 uA into the pin, which sits at 0.65 V at tt
    * - PD
      - input
      - power-down, active high: every block and the bias off, every output low
@@ -144,27 +144,27 @@ says whether a figure comes from those or from the model.
      - of 32
      - extracted, CI run (decode_0 to decode_3)
    * - Smallest comparator input at a strobe, 32 bin centres, 600 mVpp
-     - 21.65
-     - 22.01
-     - 22.12
+     - 21.64
+     - 22.00
+     - 22.11
      - mV
-     - extracted, CI run (smallest margin_mv of decode_0 to decode_3 at each corner: 22.01 at tt, 22.12 at ss_cold, 21.65 at ff_hot)
+     - extracted, CI run (smallest margin_mv of decode_0 to decode_3 at each corner: 22.00 at tt, 22.11 at ss_cold, 21.64 at ff_hot)
    * - SNDR, 600 mVpp, 62.01 kHz phase tone, worst of ten draws
-     - 30.59
      - 30.60
-     - 30.60
+     - 30.62
+     - 30.66
      - dB
      - model, CI run
    * - SNDR departure from 600 mVpp, 300 to 900 mVpp
-     - 0.78
-     - 0.81
-     - 0.81
+     - 0.72
+     - 0.77
+     - 0.82
      - dB
      - model, CI run
    * - SNDR departure from 600 mVpp, 200 to 900 mVpp
-     - 1.72
-     - 1.72
-     - 1.75
+     - 1.45
+     - 1.67
+     - 1.67
      - dB
      - model, CI run
    * - ERBW
@@ -175,7 +175,7 @@ says whether a figure comes from those or from the model.
      - model, CI run, end of the sweep
    * - DNL, largest
      - 0.176
-     - 0.180
+     - 0.176
      - 0.180
      - LSB
      - model, CI run
@@ -187,50 +187,50 @@ says whether a figure comes from those or from the model.
      - model, CI run
    * - In-octant thresholds (ideal 11.31, 21.80, 34.99)
      -
-     - 11.22, 21.78, 34.94
+     - 11.32, 21.79, 34.95
      -
      - deg
      - extracted, CI run (agreement)
    * - Model against transistors, thresholds
-     - 0.054
-     - 0.155
-     - 0.169
+     - 0.060
+     - 0.108
+     - 0.170
      - deg
      - model and extracted, CI run
    * - Comparator offset, sigma of 30 samples
      -
-     - 2.87
+     - 2.93
      -
      - mV
      - extracted, CI run (3.43 on the schematic, CI run of fd0941a)
    * - Comparator systematic offset, bisected, no mismatch
      - 0.029
      - 0.034
-     - 0.044
+     - 0.039
      - mV
      - extracted, CI run (comp_systematic)
    * - Comparator input-referred noise
-     - 0.380
-     - 0.440
-     - 0.493
+     - 0.379
+     - 0.439
+     - 0.491
      - mVrms
      - extracted, .noise estimate referred to the comparator's input, CI run
    * - Held-pair offset, 600 mVpp, no mismatch
-     - 0.001
-     - 0.001
-     - 0.028
+     - 0.016
+     - 0.016
+     - 0.030
      - mV
      - extracted with diffusion stress, CI run (th_pair_offset, the max at ff_hot)
    * - Held-pair offset, largest of five mismatch samples
-     - 4.19
-     - 4.25
-     - 4.32
+     - 2.03
+     - 2.48
+     - 2.48
      - mV
      - extracted, CI run (model bench, five th_lag samples)
    * - Track-mode lag of the held path
-     - 6.95
-     - 8.07
-     - 9.17
+     - 6.85
+     - 7.98
+     - 9.12
      - ns
      - extracted, CI run (model bench, th_lag)
    * - DAC top-plate attenuation alpha
@@ -247,31 +247,31 @@ says whether a figure comes from those or from the model.
      - extracted, CI run (bbm_gap)
    * - Analog power, converting
      -
-     - 56.92
+     - 57.69
      -
      - uW
      - extracted, CI run (power)
    * - of which bias cell and IBIAS pin
      -
-     - 9.13
+     - 8.47
      -
      - uW
      - extracted, CI run (power)
    * - of which track-and-holds
      -
-     - 35.93
+     - 37.06
      -
      - uW
      - extracted, CI run (power)
    * - of which comparators
      -
-     - 9.15
+     - 9.44
      -
      - uW
      - extracted, CI run (power)
    * - of which DACs and drives
      -
-     - 2.71
+     - 2.72
      -
      - uW
      - extracted, CI run (power)
@@ -281,12 +281,15 @@ says whether a figure comes from those or from the model.
      -
      - uW
      - routed logic, R14 and CI run
-   * - Supply current with PD high
+   * - Supply current with PD high, 2 to 4 us after the supply ramp
      - 4.5
      - 19.5
      - 1430
      - nA
-     - extracted, R22 (pd_current on the cells of bc66d50); the max is ff_hot
+     - extracted, R23 (pd_current on the cells of 1ab896a: PD high from the start of the ramp, current
+       averaged 2 to 4 us after it, while the DAC top plates still stand where the ramp left them);
+       the max is ff_hot. After a long power-down, with the top plates settled, the current at ff_hot
+       is higher and is not given
    * - Conversions right after PD falls, supply ramped from zero and PD released 700 ns later
      - 2
      - 2
@@ -301,7 +304,7 @@ says whether a figure comes from those or from the model.
      - first eight
      - extracted, CI run (decode_sleep; startup_sleep holds the first two of wake_sleep)
 
-The CI run is that of 2026-12-24 on a clean clone of commit bc66d50, whose netlists carry the drawn diffusion stress of every finger. The recorded runs are described
+The CI run is that of 2026-12-24 on a clean clone of commit 1ab896a, whose netlists carry the drawn diffusion stress of every finger. The recorded runs are described
 in the recorded runs document. Comparator noise is an estimate from .noise, because ngspice has no
 periodic noise analysis. With the precharge switch open, the latch-node noise is referred to the
 input at each frequency and integrated up to the preamplifier's noise bandwidth gm/(4C), so the
@@ -316,34 +319,34 @@ an offset common to I and Q moves the model's thresholds as it moves the transis
 n + 5 of the ten take each channel's held offset, gain and track-mode lag from fixed-seed mismatch
 sample n of five of the held path, and each draw its own comparator offsets. Each channel is held as
 the input was its own lag before the sampling edge, so the difference between the I and Q lags acts
-on every tone (up to 0.11 ns at tt and 0.37 ns at ss_cold among the five samples). A lag or an
+on every tone (up to 0.82 ns at tt and 0.50 ns at ss_cold among the five samples). A lag or an
 amplitude loss common to I and Q moves no phase, so the ERBW rests on that difference alone. The SNDR
 at 449.7 kHz is within 0.04 dB of its value at 62 kHz on draws 1 to 5, so the ERBW stands at the end
 of the sweep, the highest coherent tone below 500 kHz. The model takes the held reference at the
 first strobe for all three steps and leaves out the follower's settling after the R6 step, which is
-under 0.24 mV at every corner (CI run, th_settle_900mvpp and th_settle_900mvpp_lowv).
+under 0.27 mV at every corner (CI run, th_settle_900mvpp and th_settle_900mvpp_lowv).
 
 Curves
 ------
 
-Codes against input phase, slow ramp at 600 mVpp (model at tt, ``make plots`` on commit bc66d50):
+Codes against input phase, slow ramp at 600 mVpp (model at tt, ``make plots`` on commit 1ab896a):
 
 .. image:: plot_codes.png
 
-Spectrum of the phase at 600 mVpp, 62.01 kHz tone, 2048 points, first offset draw (model at tt, ``make plots`` on commit bc66d50):
+Spectrum of the phase at 600 mVpp, 62.01 kHz tone, 2048 points, first offset draw (model at tt, ``make plots`` on commit 1ab896a):
 
 .. image:: plot_spectrum.png
 
-SNDR against input amplitude, 62.01 kHz tone (model, ``make plots`` on commit bc66d50):
+SNDR against input amplitude, 62.01 kHz tone (model, ``make plots`` on commit 1ab896a):
 
 .. image:: plot_sndr_amplitude.png
 
-SNDR against phase tone frequency, 600 mVpp (model, ``make plots`` on commit bc66d50):
+SNDR against phase tone frequency, 600 mVpp (model, ``make plots`` on commit 1ab896a):
 
 .. image:: plot_sndr_frequency.png
 
 Layouts, each from one Magic script in ``layout/``: the DAC array (76.2 um by 77.7 um), the
-comparator (46.1 um by 26.2 um), the track-and-hold (59.0 um by 58.6 um), the bias cell (142.0 um by
+comparator (46.1 um by 26.2 um), the track-and-hold (59.0 um by 58.6 um), the bias cell (129.5 um by
 26.0 um) and the DAC drive (108.4 um by 6.6 um):
 
 .. image:: khuphase_dac_layout.png

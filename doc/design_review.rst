@@ -490,6 +490,12 @@ against the built project, and the F rows are the faults found in them.
      - serious
      - VCM follower from a replica of its sink.
      - decode_sleep, startup_sleep in CI.
+   * - G2
+     - The fixture's 10 MOhm beside IBIAS ran every bias current 6.5 % low; at 1 uA the total power
+       read 71.41 uW.
+     - minor
+     - Ideal 1 uA reference; cascode gate from VG, whose branch replaces its own.
+     - power, total_power_uw in CI.
 
 Minor points of the same review: the power bench now fails unless its eight codes are right; the DAC's
 threshold row judges the ratios of both signs; README and datasheet give one input range; comp_noise

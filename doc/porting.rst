@@ -23,7 +23,7 @@ The size is set by the comparator, not by the matching. A pair with an offset si
 about 30 um2 a device (design review R3), which puts roughly 100 fF on each top plate. With 9 fF
 units the top-plate attenuation alpha would fall to 0.64. With 39.6 fF units the extracted array
 gives alpha of 0.859, 0.864 and 0.853 at tt, ss_cold and ff_hot (recorded run R9), and the ratios
-k on the drawn array are within 0.0002 of 0.2, 0.4 and 0.7 (threshold shift at most 0.0135 degrees,
+k on the drawn array are within 0.0004 of 0.2, 0.4 and 0.7 (threshold shift at most 0.0166 degrees,
 CI run, ``dac_thresholds``). The MIM bottom plate has no parasitic in the kit's model, so until the
 layout was drawn it was entered as an estimated wire load. The drawn array has 569 fF of wiring
 capacitance in all, 83.8 fF of it on each top plate.
@@ -37,8 +37,8 @@ source-gate voltage with body effect. The input switch is therefore a ``pfet_01v
 sized for 1.8 kOhm at ss_cold, with its well at VDD (design review R1).
 
 The held outputs are source followers (``nfet_01v8_lvt`` W=40 L=0.5 on a 0.81 pF hold), which
-drop the 1.2 V input by a threshold. The low follower output at 900 mVpp is 0.442, 0.369 and
-0.509 V at tt, ss_cold and ff_hot (CI run, ``th_low_900mvpp``), against the sinks' 0.25 V floor.
+drop the 1.2 V input by a threshold. The low follower output at 900 mVpp is 0.438, 0.365 and
+0.506 V at tt, ss_cold and ff_hot (CI run, ``th_low_900mvpp``), against the sinks' 0.25 V floor.
 The held gain is 0.902 at tt and 0.898 at ss_cold, flat to 0.05 % from 150 to 450 mV of input
 (``th_held`` through the model bench).
 
@@ -88,14 +88,14 @@ Bias distribution
 
 khuphase takes one 1 uA input current (IBIAS) and mirrors it to the track-and-hold sinks (VBN),
 the comparator tails (VBP) and the top-plate reset level (VCM). The cascode sits at the input alone: IBIAS enters a low-voltage
-cascode, so the pin stays near 0.64 V at tt (CI run, ``power``), and the unit device sees the same
-drain voltage as the sinks. The branches to the blocks are simple mirrors, because a cascode in
+cascode whose gate is the VCM follower's gate VG, so the pin stays near 0.65 V at tt (CI run,
+``power``) and the unit device sits at 0.26 V of drain (operating point at tt, recorded run R23). The branches to the blocks are simple mirrors, because a cascode in
 each branch would take the headroom that the low follower outputs and the comparator tail at
 VCM do not have at ss_cold. Phase-gated enables switch the sinks and tails, and decoupling on VBP
 and VBN holds the lines when they switch. VCM is set by an LVT diode in weak inversion and driven
 by a source follower whose gate stands one nfet_01v8 Vgs above a replica of that diode. The
-follower is three copies of the replica's upper device and carries 1.5 uA into three copies of the
-diode, its sink. It sources the reset charge as readily as it sinks it, which the first
+follower is three copies of the replica's upper device and carries three times the replica's
+current, 1.69 uA at tt (recorded run R23), into three copies of the diode, its sink. It sources the reset charge as readily as it sinks it, which the first
 reset after a long power-down needs: the top plates have leaked to 0 V, and the sinks pull their
 bottom plates down by about 0.5 V as they turn on (failure note on the top plates and VCM after a
 long power-down). After PD falls the control waits 24 cycles for the bias
@@ -104,7 +104,7 @@ lines to settle before the first conversion (design review R9).
 Supply, power and speed
 -----------------------
 
-The published converter draws 10.76 uA from 1.2 V (12.9 uW). khuphase draws 43.00 uW at 1.8 V
+The published converter draws 10.76 uA from 1.2 V (12.9 uW). khuphase draws 57.69 uW at 1.8 V
 and tt (CI run, ``power``), mostly in the follower sinks and the comparator tails, whose currents
 are set by settling into the larger array at 1.62 V and by the comparator's offset area. The
 control logic is synthesised SystemVerilog on sky130_fd_sc_hd, and its power is given apart in

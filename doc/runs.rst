@@ -1455,3 +1455,117 @@ in all three), which points to the samples' draws:
      - 0.814
 
 How the bias cell's new devices moved the draws of the other cells was not traced.
+
+R23 The reference at its documented current, and the bias cell's cascode gate
+-----------------------------------------------------------------------------
+
+The fixture took the reference as 1 uA with 10 MOhm from IBIAS to ground, and the block decks that
+feed their own bias cell took it with 10 MOhm to ground or to VDD, so the whole-converter decks ran
+at 0.935 uA into the pin and the decks with the resistor to VDD at 1.115 uA. Every deck now feeds an
+ideal 1 uA source into IBIAS (commit 6e3c543). The power deck (``signoff sim
+signoff/khuphase.toml power --corner tt``, extracted cells) then read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bias cell
+     - power (uW)
+     - bias cell and pin
+     - track-and-holds
+     - comparators
+     - DACs and drives
+     - with the routed logic's 11.52 uW
+   * - as in commit 00355db
+     - 59.891
+     - 9.687
+     - 37.860
+     - 9.631
+     - 2.713
+     - 71.41
+   * - cascode gate on VG, its own branch removed (commit 1ab896a)
+     - 57.688
+     - 8.474
+     - 37.061
+     - 9.437
+     - 2.716
+     - 69.21
+   * - the same and three copies of MC2 on VBP, netlist edited
+     - 57.333
+     - 8.468
+     - 36.768
+     - 9.382
+     - 2.716
+     -
+   * - the same and three copies of MC1 on VBN, netlist edited
+     - 56.870
+     - 8.462
+     - 36.304
+     - 9.386
+     - 2.718
+     -
+   * - commit 1ab896a and three copies of MC1 on VBN, drawn
+     - 57.229
+     - 8.468
+     - 36.613
+     - 9.430
+     - 2.718
+     -
+
+In commit 1ab896a the cascode MN2 takes its gate from VG, and MP3, the weak diode MN5 and its
+clamp MN9 are gone; MP3's finger stays as a dummy beside MP4. Operating points of the extracted
+bias cell alone with 1 uA into IBIAS (ngspice by hand, no corner passives):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node (V)
+     - tt, 1.8 V, 27 C
+     - ss, 1.62 V, -40 C
+     - ff, 1.98 V, 85 C
+   * - IBIAS
+     - 0.651
+     - 0.727
+     - 0.582
+   * - CASC (MN1's drain)
+     - 0.262
+     - 0.350
+     - 0.183
+   * - VG
+     - 0.955
+     - 1.128
+     - 0.801
+   * - VCM
+     - 0.384
+     - 0.459
+     - 0.318
+   * - supply current (uA)
+     - 4.33
+     - 4.08
+     - 4.53
+
+The old cascode gate stood 0.837 V at tt on the extracted cell of 00355db and 0.922 and 0.815 V at
+ss and ff on its schematic, with MN1's drain at 0.165 V at tt. The twelve fingers of the follower
+carry 1.69 uA at tt. On top of this change, MP1 and MN3 at half width with dummies in their place
+(VBP from 0.5 uA, netlist edited) read 58.919 uW (bias cell 7.540, track-and-holds 38.577,
+comparators 10.088): the track-and-holds' and comparators' shares rose by 1.52 and 0.65 uW over
+those of 1ab896a, so it was not drawn.
+
+The two decoupling variants were left out. With three copies of MC2 drawn, decode_sleep at the
+crossing ff, 85 C, 1.62 V with high passives read 0 2 2 3 3 6 6 7 (5 of 8, margin 22.12 mV); with
+one copy it reads 8. With three copies of MC1 drawn, th_settle_900mvpp read 0.580 mV at ss_cold and
+1.039 mV at ff_hot (1.030 at 1.62 V), settling in 67 and 99 ns, against 0.055 and 0.260 mV with one
+copy (``signoff sim signoff/khuphase_th.toml th_settle``).
+
+Run on the cells of 1ab896a, one bench one corner: decode_sleep at ff_lowv_high_rc,
+ss_cold_nominal_rc, ff_hot_lowv, ss_cold_low_rc and ff_hot_high_rc (8 each, through the
+configuration that ``make crossings`` writes); wake at the same five corners (2 each); wake_sleep at
+tt, ss_cold and ff_hot (2 each); th_settle at tt, ss_cold and ff_hot; pd_current at tt, ss_cold and
+ff_hot, which reads 19.5, 4.45 and 1430.3 nA (PD high from the start of the supply ramp, current
+averaged 2 to 4 us after it). Not run: the rest of ``make crossings``.
+
+CI on clean clones with an empty HOME, one after the other on 2026-12-24: commit 1ab896a took 1025 s
+and 5902.9 CPU s over its configurations (khuphase 5006.8), every one SIGNOFF PASS with
+total_power_uw at 69.208 uW; commit ec76de3 took 1163 s and 7596.7 CPU s. The first takes 78 % of
+the second, against 81 % and 79 % for bc66d50 and f785527 in R22. The same commit ec76de3 took
+5718.2 CPU s in the session of R22, so CPU seconds differ by about a third between sessions on this
+machine, and only pairs from one session are compared.
