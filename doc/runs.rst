@@ -1496,14 +1496,28 @@ signoff/khuphase.toml power --corner tt``, extracted cells) then read:
      - 9.382
      - 2.716
      -
-   * - the same and three copies of MC1 on VBN, netlist edited
+   * - the same and three copies of MC2 on VBP and of MC1 on VBN, netlist edited
      - 56.870
      - 8.462
      - 36.304
      - 9.386
      - 2.718
      -
-   * - commit 1ab896a and three copies of MC1 on VBN, drawn
+   * - the same and three copies of MC1 on VBN alone, netlist edited
+     - 57.233
+     - 8.468
+     - 36.617
+     - 9.434
+     - 2.713
+     -
+   * - the same and three copies of MC2 and of MC1, drawn
+     - 56.834
+     - 8.462
+     - 36.280
+     - 9.381
+     - 2.711
+     -
+   * - the same and three copies of MC1 alone, drawn
      - 57.229
      - 8.468
      - 36.613
@@ -1545,16 +1559,21 @@ bias cell alone with 1 uA into IBIAS (ngspice by hand, no corner passives):
 
 The old cascode gate stood 0.837 V at tt on the extracted cell of 00355db and 0.922 and 0.815 V at
 ss and ff on its schematic, with MN1's drain at 0.165 V at tt. The twelve fingers of the follower
-carry 1.69 uA at tt. On top of this change, MP1 and MN3 at half width with dummies in their place
-(VBP from 0.5 uA, netlist edited) read 58.919 uW (bias cell 7.540, track-and-holds 38.577,
-comparators 10.088): the track-and-holds' and comparators' shares rose by 1.52 and 0.65 uW over
-those of 1ab896a, so it was not drawn.
+carry 1.69 uA at tt (1.74 uA in the cell of 00355db). On top of this change, MP1 and MN3 at half
+width with dummies in their place (VBP from 0.5 uA, netlist edited) read 58.919 uW (bias cell 7.540,
+track-and-holds 38.577, comparators 10.088): the track-and-holds' and comparators' shares rose by
+1.52 and 0.65 uW over those of 1ab896a, so it was not drawn.
 
-The two decoupling variants were left out. With three copies of MC2 drawn, decode_sleep at the
-crossing ff, 85 C, 1.62 V with high passives read 0 2 2 3 3 6 6 7 (5 of 8, margin 22.12 mV); with
-one copy it reads 8. With three copies of MC1 drawn, th_settle_900mvpp read 0.580 mV at ss_cold and
-1.039 mV at ff_hot (1.030 at 1.62 V), settling in 67 and 99 ns, against 0.055 and 0.260 mV with one
-copy (``signoff sim signoff/khuphase_th.toml th_settle``).
+The decoupling variants were left out. With three copies of MC2 and of MC1 drawn, decode_sleep at
+the crossing ff, 85 C, 1.62 V with high passives read 0 2 2 3 3 6 6 7 (5 of 8, margin 22.12 mV);
+with the copies of MC1 alone it read 8, and so it does with one copy of each. Why the stiffer VBP
+cost those codes was not traced. With the three copies of MC1 alone, th_settle_900mvpp read 0.580 mV
+at ss_cold and 1.039 mV at ff_hot (1.030 at 1.62 V), settling in 67 and 99 ns, against 0.055 and
+0.260 mV with one copy (``signoff sim signoff/khuphase_th.toml th_settle``). With the copies of both,
+decode_sleep read 8 at tt, ss_cold and ff_hot, wake_sleep 2 at tt and decode_margin 21.69 mV at
+ff_hot; with those of MC1 alone, th_sample_900mvpp read 0.086 mV at ss_cold, th_pair_offset 0.0006
+mV and comp_tail_ratio 0.46 % at tt, th_track ran at ss_cold and wake_sleep read 2 at ss_cold and
+ff_hot. Those benches ran on 1ab896a only in its CI.
 
 Run on the cells of 1ab896a, one bench one corner: decode_sleep at ff_lowv_high_rc,
 ss_cold_nominal_rc, ff_hot_lowv, ss_cold_low_rc and ff_hot_high_rc (8 each, through the
