@@ -1564,6 +1564,10 @@ width with dummies in their place (VBP from 0.5 uA, netlist edited) read 58.919 
 track-and-holds 38.577, comparators 10.088): the track-and-holds' and comparators' shares rose by
 1.52 and 0.65 uW over those of 1ab896a, so it was not drawn.
 
+In the stress netlist of the drawn bias cell of 1ab896a (``build/stress/khuphase_bias.spice``), every
+finger of MN1, MN3, MP1, MP2, MP4 and the dummy beside MP4 has sa and sb of 0.29 and 2.58 um (one
+open end, one shared strip), so MP4 and the dummy see the stress of the reference's fingers.
+
 The decoupling variants were left out. With three copies of MC2 and of MC1 drawn, decode_sleep at
 the crossing ff, 85 C, 1.62 V with high passives read 0 2 2 3 3 6 6 7 (5 of 8, margin 22.12 mV);
 with the copies of MC1 alone it read 8, and so it does with one copy of each. Why the stiffer VBP
